@@ -1,0 +1,91 @@
+"""Figures that a bench's deck leaves to Python, printed as 'name = value'.
+
+Run from the project's root after each run of a deck, with the run's folder in
+SIGNOFF_DIR (or --dir). The deck writes stress.raw and devices.lst there.
+"""
+
+import argparse
+import os
+import sys
+
+from . import rawfile, stress, waveform
+
+RAIL = "v(vrail)"
+NRST = "v(nrst)"
+
+
+def _signal(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise waveform.WaveformError(f"stress.raw holds no {name}") from None
+
+
+def stress_figures(folder, waves):
+    with open(os.path.join(folder, "devices.lst")) as handle:
+        found = stress.devices(handle.read())
+    vce, vce_device, hv, hv_device = stress.maxima(found, waves)
+    lines = []
+    if vce is not None:
+        lines.append(f"vce_max_v = {vce:.4f}")
+        lines.append(f"highest collector-emitter voltage in {vce_device}")
+    if hv is not None:
+        lines.append(f"hv_max_v = {hv:.4f}")
+        lines.append(f"highest terminal-pair voltage in {hv_device}")
+    return lines
+
+
+def bench_figures(kind, arguments, waves):
+    time = _signal(waves, "time")
+    if kind == "stress":
+        return []
+    rail = _signal(waves, RAIL)
+    if kind in ("ramp", "powerup"):
+        nrst = _signal(waves, NRST)
+        lines = [f"releases = {waveform.releases(time, rail, nrst)}"]
+        if kind == "ramp":
+            ratio = waveform.reset_ratio_max(time, rail, nrst)
+            start = waveform.start_voltage(time, rail, _signal(waves, arguments.bias))
+            lines += [f"nrst_ratio_max = {ratio:.4f}", f"start_v = {start:.4f}"]
+        return lines
+    if kind == "rf_0dbm":
+        value, slope = waveform.settled_rail(time, rail)
+        return [f"rail_v = {value:.4f}", f"drift over the last microsecond {slope * 1e-3:.3f} mV/us"]
+    if kind == "rf_10dbm":
+        value, slope = waveform.settled_peak(time, rail)
+        return [f"rail_peak_v = {value:.4f}", f"drift over the last microsecond {slope * 1e-3:.3f} mV/us"]
+    if kind == "notch":
+        nrst = _signal(waves, NRST)
+        after = time >= arguments.notch_start
+        if not after.any():
+            raise waveform.WaveformError("the run ends before the notch")
+        return [f"rail_min_v = {float(rail[after].min()):.4f}",
+                f"rail_peak_v = {float(rail.max()):.4f}",
+                f"nrst_dip_ratio = {float((nrst / rail).min()):.4f}"]
+    raise ValueError(kind)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m mahpor.post")
+    parser.add_argument("kind", choices=["stress", "ramp", "powerup", "rf_0dbm", "rf_10dbm", "notch"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--bias", default="v(xdut.xbrk.nbias)")
+    parser.add_argument("--notch-start", type=float, default=None)
+    arguments = parser.parse_args(argv)
+    if not arguments.dir:
+        parser.error("no run folder: set SIGNOFF_DIR or give --dir")
+    if arguments.kind == "notch" and arguments.notch_start is None:
+        parser.error("notch needs --notch-start")
+    try:
+        waves = rawfile.read(os.path.join(arguments.dir, "stress.raw"))
+        lines = stress_figures(arguments.dir, waves)
+        lines += bench_figures(arguments.kind, arguments, waves)
+    except (OSError, rawfile.RawError, stress.StressError, waveform.WaveformError) as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

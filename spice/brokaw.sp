@@ -1,0 +1,244 @@
+.subckt brokaw VRAIL VSS TAPM CASM OUTP OUTN
+
+* CORE
+XQA1 c1 TAPM e1 VSS npn13G2 ; Q1 unit, Nx = 1 for its own Is draw
+XQA2 c1 TAPM e1 VSS npn13G2
+XQA3 c1 TAPM e1 VSS npn13G2
+XQA4 c1 TAPM e1 VSS npn13G2
+XQA5 c1 TAPM e1 VSS npn13G2
+XQA6 c1 TAPM e1 VSS npn13G2
+XQA7 c1 TAPM e1 VSS npn13G2
+XQA8 c1 TAPM e1 VSS npn13G2
+XQA9 c1 TAPM e1 VSS npn13G2
+XQA10 c1 TAPM e1 VSS npn13G2
+XQA11 c1 TAPM e1 VSS npn13G2
+XQA12 c1 TAPM e1 VSS npn13G2
+XQA13 c1 TAPM e1 VSS npn13G2
+XQA14 c1 TAPM e1 VSS npn13G2
+XQA15 c1 TAPM e1 VSS npn13G2
+XQA16 c1 TAPM e1 VSS npn13G2
+
+XQB1 c2 TAPM e2 VSS npn13G2 ; Q2 unit, 8 times Q1
+XQB2 c2 TAPM e2 VSS npn13G2
+XQB3 c2 TAPM e2 VSS npn13G2
+XQB4 c2 TAPM e2 VSS npn13G2
+XQB5 c2 TAPM e2 VSS npn13G2
+XQB6 c2 TAPM e2 VSS npn13G2
+XQB7 c2 TAPM e2 VSS npn13G2
+XQB8 c2 TAPM e2 VSS npn13G2
+XQB9 c2 TAPM e2 VSS npn13G2
+XQB10 c2 TAPM e2 VSS npn13G2
+XQB11 c2 TAPM e2 VSS npn13G2
+XQB12 c2 TAPM e2 VSS npn13G2
+XQB13 c2 TAPM e2 VSS npn13G2
+XQB14 c2 TAPM e2 VSS npn13G2
+XQB15 c2 TAPM e2 VSS npn13G2
+XQB16 c2 TAPM e2 VSS npn13G2
+XQB17 c2 TAPM e2 VSS npn13G2
+XQB18 c2 TAPM e2 VSS npn13G2
+XQB19 c2 TAPM e2 VSS npn13G2
+XQB20 c2 TAPM e2 VSS npn13G2
+XQB21 c2 TAPM e2 VSS npn13G2
+XQB22 c2 TAPM e2 VSS npn13G2
+XQB23 c2 TAPM e2 VSS npn13G2
+XQB24 c2 TAPM e2 VSS npn13G2
+XQB25 c2 TAPM e2 VSS npn13G2
+XQB26 c2 TAPM e2 VSS npn13G2
+XQB27 c2 TAPM e2 VSS npn13G2
+XQB28 c2 TAPM e2 VSS npn13G2
+XQB29 c2 TAPM e2 VSS npn13G2
+XQB30 c2 TAPM e2 VSS npn13G2
+XQB31 c2 TAPM e2 VSS npn13G2
+XQB32 c2 TAPM e2 VSS npn13G2
+XQB33 c2 TAPM e2 VSS npn13G2
+XQB34 c2 TAPM e2 VSS npn13G2
+XQB35 c2 TAPM e2 VSS npn13G2
+XQB36 c2 TAPM e2 VSS npn13G2
+XQB37 c2 TAPM e2 VSS npn13G2
+XQB38 c2 TAPM e2 VSS npn13G2
+XQB39 c2 TAPM e2 VSS npn13G2
+XQB40 c2 TAPM e2 VSS npn13G2
+XQB41 c2 TAPM e2 VSS npn13G2
+XQB42 c2 TAPM e2 VSS npn13G2
+XQB43 c2 TAPM e2 VSS npn13G2
+XQB44 c2 TAPM e2 VSS npn13G2
+XQB45 c2 TAPM e2 VSS npn13G2
+XQB46 c2 TAPM e2 VSS npn13G2
+XQB47 c2 TAPM e2 VSS npn13G2
+XQB48 c2 TAPM e2 VSS npn13G2
+XQB49 c2 TAPM e2 VSS npn13G2
+XQB50 c2 TAPM e2 VSS npn13G2
+XQB51 c2 TAPM e2 VSS npn13G2
+XQB52 c2 TAPM e2 VSS npn13G2
+XQB53 c2 TAPM e2 VSS npn13G2
+XQB54 c2 TAPM e2 VSS npn13G2
+XQB55 c2 TAPM e2 VSS npn13G2
+XQB56 c2 TAPM e2 VSS npn13G2
+XQB57 c2 TAPM e2 VSS npn13G2
+XQB58 c2 TAPM e2 VSS npn13G2
+XQB59 c2 TAPM e2 VSS npn13G2
+XQB60 c2 TAPM e2 VSS npn13G2
+XQB61 c2 TAPM e2 VSS npn13G2
+XQB62 c2 TAPM e2 VSS npn13G2
+XQB63 c2 TAPM e2 VSS npn13G2
+XQB64 c2 TAPM e2 VSS npn13G2
+XQB65 c2 TAPM e2 VSS npn13G2
+XQB66 c2 TAPM e2 VSS npn13G2
+XQB67 c2 TAPM e2 VSS npn13G2
+XQB68 c2 TAPM e2 VSS npn13G2
+XQB69 c2 TAPM e2 VSS npn13G2
+XQB70 c2 TAPM e2 VSS npn13G2
+XQB71 c2 TAPM e2 VSS npn13G2
+XQB72 c2 TAPM e2 VSS npn13G2
+XQB73 c2 TAPM e2 VSS npn13G2
+XQB74 c2 TAPM e2 VSS npn13G2
+XQB75 c2 TAPM e2 VSS npn13G2
+XQB76 c2 TAPM e2 VSS npn13G2
+XQB77 c2 TAPM e2 VSS npn13G2
+XQB78 c2 TAPM e2 VSS npn13G2
+XQB79 c2 TAPM e2 VSS npn13G2
+XQB80 c2 TAPM e2 VSS npn13G2
+XQB81 c2 TAPM e2 VSS npn13G2
+XQB82 c2 TAPM e2 VSS npn13G2
+XQB83 c2 TAPM e2 VSS npn13G2
+XQB84 c2 TAPM e2 VSS npn13G2
+XQB85 c2 TAPM e2 VSS npn13G2
+XQB86 c2 TAPM e2 VSS npn13G2
+XQB87 c2 TAPM e2 VSS npn13G2
+XQB88 c2 TAPM e2 VSS npn13G2
+XQB89 c2 TAPM e2 VSS npn13G2
+XQB90 c2 TAPM e2 VSS npn13G2
+XQB91 c2 TAPM e2 VSS npn13G2
+XQB92 c2 TAPM e2 VSS npn13G2
+XQB93 c2 TAPM e2 VSS npn13G2
+XQB94 c2 TAPM e2 VSS npn13G2
+XQB95 c2 TAPM e2 VSS npn13G2
+XQB96 c2 TAPM e2 VSS npn13G2
+XQB97 c2 TAPM e2 VSS npn13G2
+XQB98 c2 TAPM e2 VSS npn13G2
+XQB99 c2 TAPM e2 VSS npn13G2
+XQB100 c2 TAPM e2 VSS npn13G2
+XQB101 c2 TAPM e2 VSS npn13G2
+XQB102 c2 TAPM e2 VSS npn13G2
+XQB103 c2 TAPM e2 VSS npn13G2
+XQB104 c2 TAPM e2 VSS npn13G2
+XQB105 c2 TAPM e2 VSS npn13G2
+XQB106 c2 TAPM e2 VSS npn13G2
+XQB107 c2 TAPM e2 VSS npn13G2
+XQB108 c2 TAPM e2 VSS npn13G2
+XQB109 c2 TAPM e2 VSS npn13G2
+XQB110 c2 TAPM e2 VSS npn13G2
+XQB111 c2 TAPM e2 VSS npn13G2
+XQB112 c2 TAPM e2 VSS npn13G2
+XQB113 c2 TAPM e2 VSS npn13G2
+XQB114 c2 TAPM e2 VSS npn13G2
+XQB115 c2 TAPM e2 VSS npn13G2
+XQB116 c2 TAPM e2 VSS npn13G2
+XQB117 c2 TAPM e2 VSS npn13G2
+XQB118 c2 TAPM e2 VSS npn13G2
+XQB119 c2 TAPM e2 VSS npn13G2
+XQB120 c2 TAPM e2 VSS npn13G2
+XQB121 c2 TAPM e2 VSS npn13G2
+XQB122 c2 TAPM e2 VSS npn13G2
+XQB123 c2 TAPM e2 VSS npn13G2
+XQB124 c2 TAPM e2 VSS npn13G2
+XQB125 c2 TAPM e2 VSS npn13G2
+XQB126 c2 TAPM e2 VSS npn13G2
+XQB127 c2 TAPM e2 VSS npn13G2
+XQB128 c2 TAPM e2 VSS npn13G2
+
+XR1_1 e2 r1_1 VSS rppd w=1u l=55.3u ; 14.3 kohm unit, ten make Vt ln 8 at 0.38 uA
+XR1_2 r1_1 r1_2 VSS rppd w=1u l=55.3u
+XR1_3 r1_2 r1_3 VSS rppd w=1u l=55.3u
+XR1_4 r1_3 r1_4 VSS rppd w=1u l=55.3u
+XR1_5 r1_4 r1_5 VSS rppd w=1u l=55.3u
+XR1_6 r1_5 r1_6 VSS rppd w=1u l=55.3u
+XR1_7 r1_6 r1_7 VSS rppd w=1u l=55.3u
+XR1_8 r1_7 r1_8 VSS rppd w=1u l=55.3u
+XR1_9 r1_8 r1_9 VSS rppd w=1u l=55.3u
+XR1_10 r1_9 e1 VSS rppd w=1u l=55.3u
+
+XR2_1 e1 r2_1 VSS rppd w=1u l=55.3u ; same unit, 43 of them for zero TC on the kit card
+XR2_2 r2_1 r2_2 VSS rppd w=1u l=55.3u
+XR2_3 r2_2 r2_3 VSS rppd w=1u l=55.3u
+XR2_4 r2_3 r2_4 VSS rppd w=1u l=55.3u
+XR2_5 r2_4 r2_5 VSS rppd w=1u l=55.3u
+XR2_6 r2_5 r2_6 VSS rppd w=1u l=55.3u
+XR2_7 r2_6 r2_7 VSS rppd w=1u l=55.3u
+XR2_8 r2_7 r2_8 VSS rppd w=1u l=55.3u
+XR2_9 r2_8 r2_9 VSS rppd w=1u l=55.3u
+XR2_10 r2_9 r2_10 VSS rppd w=1u l=55.3u
+XR2_11 r2_10 r2_11 VSS rppd w=1u l=55.3u
+XR2_12 r2_11 r2_12 VSS rppd w=1u l=55.3u
+XR2_13 r2_12 r2_13 VSS rppd w=1u l=55.3u
+XR2_14 r2_13 r2_14 VSS rppd w=1u l=55.3u
+XR2_15 r2_14 r2_15 VSS rppd w=1u l=55.3u
+XR2_16 r2_15 r2_16 VSS rppd w=1u l=55.3u
+XR2_17 r2_16 r2_17 VSS rppd w=1u l=55.3u
+XR2_18 r2_17 r2_18 VSS rppd w=1u l=55.3u
+XR2_19 r2_18 r2_19 VSS rppd w=1u l=55.3u
+XR2_20 r2_19 r2_20 VSS rppd w=1u l=55.3u
+XR2_21 r2_20 r2_21 VSS rppd w=1u l=55.3u
+XR2_22 r2_21 r2_22 VSS rppd w=1u l=55.3u
+XR2_23 r2_22 r2_23 VSS rppd w=1u l=55.3u
+XR2_24 r2_23 r2_24 VSS rppd w=1u l=55.3u
+XR2_25 r2_24 r2_25 VSS rppd w=1u l=55.3u
+XR2_26 r2_25 r2_26 VSS rppd w=1u l=55.3u
+XR2_27 r2_26 r2_27 VSS rppd w=1u l=55.3u
+XR2_28 r2_27 r2_28 VSS rppd w=1u l=55.3u
+XR2_29 r2_28 r2_29 VSS rppd w=1u l=55.3u
+XR2_30 r2_29 r2_30 VSS rppd w=1u l=55.3u
+XR2_31 r2_30 r2_31 VSS rppd w=1u l=55.3u
+XR2_32 r2_31 r2_32 VSS rppd w=1u l=55.3u
+XR2_33 r2_32 r2_33 VSS rppd w=1u l=55.3u
+XR2_34 r2_33 r2_34 VSS rppd w=1u l=55.3u
+XR2_35 r2_34 r2_35 VSS rppd w=1u l=55.3u
+XR2_36 r2_35 r2_36 VSS rppd w=1u l=55.3u
+XR2_37 r2_36 r2_37 VSS rppd w=1u l=55.3u
+XR2_38 r2_37 r2_38 VSS rppd w=1u l=55.3u
+XR2_39 r2_38 r2_39 VSS rppd w=1u l=55.3u
+XR2_40 r2_39 r2_40 VSS rppd w=1u l=55.3u
+XR2_41 r2_40 r2_41 VSS rppd w=1u l=55.3u
+XR2_42 r2_41 r2_42 VSS rppd w=1u l=55.3u
+XR2_43 r2_42 VSS VSS rppd w=1u l=55.3u
+
+* CASCODES AND LOADS
+XMC1 la CASM c1 VSS sg13_hv_nmos w=2u l=1u ; weak inversion at 1 uA, Vce under 1.5 V at 3.3 V
+XMC2 lb CASM c2 VSS sg13_hv_nmos w=2u l=1u
+XRLA VRAIL la VSS rppd w=0.5u l=2300u ; 1.2 Mohm, 0.45 V at the trip current
+XRLB VRAIL lb VSS rppd w=0.5u l=2300u
+
+* Q2 has 112 more units of collector junction than Q1. This capacitor gives c1 the same
+* displacement current on a rising rail, which would otherwise read as a low tap.
+XCC1 c1 VSS cap_cmim w=11u l=11u ; 0.18 pF, 112 units at 1.5 fF
+
+* REFERENCE BIAS
+XMPB1 pb pb VRAIL VRAIL sg13_hv_pmos w=2u l=4u ; long for output resistance
+XMPB2 ngate pb VRAIL VRAIL sg13_hv_pmos w=2u l=4u
+XMNB1 pb ngate nbias VSS sg13_hv_nmos w=32u l=2u ng=4 ; four times MNB2 in weak inversion
+XMNB2 ngate ngate VSS VSS sg13_hv_nmos w=8u l=2u ; weak inversion at 0.1 uA
+XRB nbias VSS VSS rhigh w=1u l=340u ; n Vt ln 4 over 0.1 uA
+
+* START-UP
+* Node q starts at VSS, so MST feeds ngate until the bias mirror lifts q to the rail. No current flows once it is running.
+XMST ngate q VRAIL VRAIL sg13_hv_pmos w=0.5u l=4u ; weak, so the bias does not overshoot at start
+XMPQ q pb VRAIL VRAIL sg13_hv_pmos w=1u l=4u ; copy of the bias mirror
+XMNQ q VSS VSS VSS sg13_hv_nmos w=1u l=1u ; off, only its leakage holds q low on a slow rail
+XCQ q VSS cap_cmim w=5u l=5u ; keeps q low against the gate coupling of MST on a fast rail
+
+* SECOND STAGE
+XMNA OUTN la tail VSS sg13_hv_nmos w=10u l=4u ; large area for offset
+XMNB OUTP lb tail VSS sg13_hv_nmos w=10u l=4u
+XMNT tail ngate VSS VSS sg13_hv_nmos w=24u l=2u ; three times the bias, 0.3 uA for a fast output
+
+* WIRE AND WELL LOADS
+XCLA la VSS cparasitic c=8f
+XCLB lb VSS cparasitic c=8f
+XCPB pb VSS cparasitic c=3f
+XCNG ngate VSS cparasitic c=3f
+XCNB nbias VSS cparasitic c=2f
+XCTL tail VSS cparasitic c=3f
+XCE1 e1 VSS cparasitic c=10f
+XCE2 e2 VSS cparasitic c=20f
+XCWL VRAIL VSS cparasitic c=15f ; n-well of the PMOS to substrate
+.ends

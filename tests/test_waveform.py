@@ -1,0 +1,120 @@
+import numpy as np
+import pytest
+
+from conftest import release_case
+from mahpor import waveform
+
+
+# RELEASE COUNT
+@pytest.mark.parametrize("name, expected", [
+    ("release_clean", 1),
+    ("release_blip_below_1v", 1),
+    ("release_early", 2),
+    ("release_follows_rail", 2),
+    ("release_glitch_after", 2),
+    ("release_chatter", 2),
+    ("release_none", 0),
+])
+def test_release_count(name, expected):
+    assert waveform.releases(*release_case(name)) == expected
+
+
+def test_release_count_swapped_signals_differs():
+    time, rail, nrst = release_case("release_clean")
+    assert waveform.releases(time, nrst, rail) != 1
+
+
+def test_release_count_needs_a_defined_rail():
+    time = np.linspace(0, 1e-6, 50)
+    with pytest.raises(waveform.WaveformError):
+        waveform.releases(time, 0.5 * np.ones(50), np.zeros(50))
+
+
+@pytest.mark.parametrize("mangle", ["nan", "short", "backwards"])
+def test_release_count_rejects_garbled_input(mangle):
+    time, rail, nrst = release_case("release_clean")
+    if mangle == "nan":
+        nrst = nrst.copy()
+        nrst[100] = np.nan
+    elif mangle == "short":
+        nrst = nrst[:-1]
+    else:
+        time = time[::-1]
+    with pytest.raises(waveform.WaveformError):
+        waveform.releases(time, rail, nrst)
+
+
+# RESET LEVEL BEFORE RELEASE
+def test_reset_ratio_known_levels():
+    clean = waveform.reset_ratio_max(*release_case("release_clean"))
+    high = waveform.reset_ratio_max(*release_case("release_high_reset_level"))
+    assert clean == pytest.approx(0.05 / 2.08, abs=2e-3)
+    assert high == pytest.approx(0.08, abs=2e-3)
+
+
+def test_reset_ratio_slow_creep_is_no_edge(tmp_path):
+    time = np.linspace(0, 10e-6, 5001)
+    rail = 2.5 * time / 10e-6
+    nrst = np.where(rail < 1.5, 0.02 * rail, np.minimum(rail, 0.02 * rail + (rail - 1.5) * 2))
+    assert waveform.reset_ratio_max(time, rail, nrst) > 0.4
+
+
+def test_reset_ratio_when_reset_follows_rail():
+    assert waveform.reset_ratio_max(*release_case("release_follows_rail")) > 0.9
+
+
+# START-UP OF THE BIAS
+def test_start_voltage_known_answer():
+    time = np.linspace(0, 10e-6, 2001)
+    rail = np.minimum(time / 8e-6, 1) * 2.5
+    bias = 1e-7 * np.clip((rail - 1.0) / 0.5, 0, 1)
+    assert waveform.start_voltage(time, rail, bias) == pytest.approx(1.45, abs=0.005)
+
+
+def test_start_voltage_needs_final_rail():
+    time = np.linspace(0, 10e-6, 2001)
+    rail = time / 10e-6 * 2.0
+    with pytest.raises(waveform.WaveformError):
+        waveform.start_voltage(time, rail, rail)
+
+
+# SETTLED RAIL AND PEAK
+def _rf(duration, level, slope, peak=None, step=1 / 915e6 / 40):
+    time = np.arange(0, duration, step)
+    rail = level + slope * time + 0.01 * np.sin(2 * np.pi * 915e6 * time)
+    if peak is not None:
+        peak_time, height = peak
+        rail = rail + height * np.exp(-((time - peak_time) / 0.2e-6) ** 2)
+    return time, rail
+
+
+def test_settled_rail_known_answer():
+    time, rail = _rf(2.5e-6, 2.45, 1e3)
+    value, slope = waveform.settled_rail(time, rail)
+    assert value == pytest.approx(2.45 + 1e3 * 2e-6, abs=1e-3)
+    assert slope == pytest.approx(1e3, rel=0.05)
+
+
+@pytest.mark.parametrize("slope", [5e3, -5e3])
+def test_settled_rail_rejects_drift(slope):
+    time, rail = _rf(2.5e-6, 2.45, slope)
+    with pytest.raises(waveform.WaveformError):
+        waveform.settled_rail(time, rail)
+
+
+def test_settled_peak_known_answer():
+    time, rail = _rf(3e-6, 2.9, 0.0, peak=(0.8e-6, 0.2))
+    value, _ = waveform.settled_peak(time, rail)
+    assert value == pytest.approx(3.11, abs=0.01)
+
+
+def test_settled_peak_rejects_rising_run():
+    time, rail = _rf(3e-6, 2.0, 0.3e6)
+    with pytest.raises(waveform.WaveformError):
+        waveform.settled_peak(time, rail)
+
+
+def test_settled_peak_rejects_late_peak():
+    time, rail = _rf(3e-6, 2.9, 0.0, peak=(2.7e-6, 0.2))
+    with pytest.raises(waveform.WaveformError):
+        waveform.settled_peak(time, rail)
