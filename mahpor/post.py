@@ -36,9 +36,9 @@ def stress_figures(folder, waves):
 
 
 def bench_figures(kind, arguments, waves):
-    time = _signal(waves, "time")
     if kind == "stress":
         return []
+    time = _signal(waves, "time")
     rail = _signal(waves, RAIL)
     if kind in ("ramp", "powerup"):
         nrst = _signal(waves, NRST)
