@@ -49,6 +49,7 @@ if ihalf > 0
   echo "half_ua = $&half_ua"
   echo "full_drift_pct = $&drift_pct"
 end
+rusage time
 write stress.raw
 .endc
 .end

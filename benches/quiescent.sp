@@ -22,6 +22,7 @@ tran 0.2u 200u
 meas tran iavg avg i(Vrail) from=150u to=200u
 let iq_ua = -1e6*iavg
 print iq_ua
+rusage time
 write stress.raw
 .endc
 .end

@@ -21,6 +21,7 @@ shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail) v(nrst) v(xdut.xbrk.nbias)
 tran 10n 14u uic
+rusage time
 write stress.raw
 .endc
 .end

@@ -1,6 +1,9 @@
 ramp_slow
 .include ../spice/mahpor.sp
-.options method=gear reltol=1e-4 num_threads=1
+
+* First-order gear and 10 pA of absolute tolerance, as in the threshold bench: with
+* second-order gear the npn models stalled at the release.
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1
 
 * RAIL RAMP
 * 0 to 2.5 V in 1m through 1 kohm, with the 10 uA load, then held so that
@@ -21,6 +24,7 @@ shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail) v(nrst) v(xdut.xbrk.nbias)
 tran 1u 1.04m uic
+rusage time
 write stress.raw
 .endc
 .end

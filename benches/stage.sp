@@ -45,6 +45,7 @@ if iforward > 0
   echo "reverse_na = $&reverse_na"
   echo "forward_ua = $&forward_ua"
 end
+rusage time
 write stress.raw
 .endc
 .end

@@ -55,13 +55,8 @@ def bench_figures(kind, arguments, waves):
         value, slope = waveform.settled_peak(time, rail)
         return [f"rail_peak_v = {value:.4f}", f"drift over the last microsecond {slope * 1e-3:.3f} mV/us"]
     if kind == "notch":
-        nrst = _signal(waves, NRST)
-        after = time >= arguments.notch_start
-        if not after.any():
-            raise waveform.WaveformError("the run ends before the notch")
-        return [f"rail_min_v = {float(rail[after].min()):.4f}",
-                f"rail_peak_v = {float(rail.max()):.4f}",
-                f"nrst_dip_ratio = {float((nrst / rail).min()):.4f}"]
+        low, high, dip = waveform.notch(time, rail, _signal(waves, NRST), arguments.notch_start)
+        return [f"rail_min_v = {low:.4f}", f"rail_peak_v = {high:.4f}", f"nrst_dip_ratio = {dip:.4f}"]
     raise ValueError(kind)
 
 

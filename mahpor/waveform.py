@@ -104,7 +104,8 @@ def reset_ratio_max(time, rail, nrst, edge_rail=EDGE_RAIL_V):
     if end is None:
         end = rail.size
     elif end > first:
-        ratio = nrst / rail
+        ratio = np.full_like(rail, np.inf)
+        np.divide(nrst, rail, out=ratio, where=rail > 0)
         low = np.flatnonzero(ratio[first:end] <= RESET_LOW_RATIO)
         if low.size:
             edge_start = first + low[-1] + 1
@@ -186,3 +187,15 @@ def settled_peak(time, rail, window=1e-6, max_drift=2e3):
         raise WaveformError(
             f"the rail still drifts at {slope * 1e-6 * 1e3:.2f} mV/us")
     return float(rail[peak_index]), slope
+
+
+def notch(time, rail, nrst, notch_start):
+    """Lowest rail and highest rail from the notch's start on, and the lowest
+    NRST over rail of the whole run."""
+    time, (rail, nrst) = _check(time, rail, nrst)
+    after = time >= notch_start
+    if not after.any() or time[0] > notch_start:
+        raise WaveformError("the run does not span the notch's start")
+    if np.any(rail <= 0):
+        raise WaveformError("the rail must stay positive for the reset ratio")
+    return float(rail[after].min()), float(rail[after].max()), float(np.min(nrst / rail))

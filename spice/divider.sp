@@ -73,17 +73,17 @@ XR69 n68 n69 VSS rhigh w=1u l=8.35u
 XR70 n69 TAPL VSS rhigh w=1u l=8.35u
 
 * TRIM BIT 2, SHORTED AT CODE 000
-XR71 TAPL n71 VSS rhigh w=1u l=8.35u
+XR71 TAPL n71 VSS rhigh w=1u l=8.35u ; four units, opened by code 1xx
 XR72 n71 n72 VSS rhigh w=1u l=8.35u
 XR73 n72 n73 VSS rhigh w=1u l=8.35u
 XR74 n73 trim2 VSS rhigh w=1u l=8.35u
 
 * TRIM BIT 1
-XR75 trim2 n75 VSS rhigh w=1u l=8.35u
+XR75 trim2 n75 VSS rhigh w=1u l=8.35u ; two units, about 19 mV at the rail
 XR76 n75 trim1 VSS rhigh w=1u l=8.35u
 
 * TRIM BIT 0
-XR77 trim1 trim0 VSS rhigh w=1u l=8.35u
+XR77 trim1 trim0 VSS rhigh w=1u l=8.35u ; one unit, about 9 mV at the rail
 
 * HYSTERESIS SEGMENT
 XR78 trim0 n78 VSS rhigh w=1u l=8.35u ; eight units give 80 mV at the rail
@@ -96,7 +96,7 @@ XR84 n83 n84 VSS rhigh w=1u l=8.35u
 XR85 n84 hyst VSS rhigh w=1u l=8.35u
 
 * UPPER PART OF THE SENSE LEG
-XR86 hyst n86 VSS rhigh w=1u l=8.35u
+XR86 hyst n86 VSS rhigh w=1u l=8.35u ; 23 units put TAPM at 0.52 of the rail after a release
 XR87 n86 n87 VSS rhigh w=1u l=8.35u
 XR88 n87 n88 VSS rhigh w=1u l=8.35u
 XR89 n88 n89 VSS rhigh w=1u l=8.35u
@@ -121,7 +121,7 @@ XR107 n106 n107 VSS rhigh w=1u l=8.35u
 XR108 n107 TAPM VSS rhigh w=1u l=8.35u
 
 * TO CASL
-XR109 TAPM n109 VSS rhigh w=1u l=8.35u
+XR109 TAPM n109 VSS rhigh w=1u l=8.35u ; 42 units put CASL at 0.73 of the rail
 XR110 n109 n110 VSS rhigh w=1u l=8.35u
 XR111 n110 n111 VSS rhigh w=1u l=8.35u
 XR112 n111 n112 VSS rhigh w=1u l=8.35u
@@ -165,7 +165,7 @@ XR149 n148 n149 VSS rhigh w=1u l=8.35u
 XR150 n149 CASL VSS rhigh w=1u l=8.35u
 
 * TO CASM
-XR151 CASL n151 VSS rhigh w=1u l=8.35u
+XR151 CASL n151 VSS rhigh w=1u l=8.35u ; 32 units put CASM at 0.89 of the rail
 XR152 n151 n152 VSS rhigh w=1u l=8.35u
 XR153 n152 n153 VSS rhigh w=1u l=8.35u
 XR154 n153 n154 VSS rhigh w=1u l=8.35u
@@ -199,7 +199,7 @@ XR181 n180 n181 VSS rhigh w=1u l=8.35u
 XR182 n181 CASM VSS rhigh w=1u l=8.35u
 
 * TO THE RAIL
-XR183 CASM n183 VSS rhigh w=1u l=8.35u
+XR183 CASM n183 VSS rhigh w=1u l=8.35u ; 22 units, 200 in circuit at code 000
 XR184 n183 n184 VSS rhigh w=1u l=8.35u
 XR185 n184 n185 VSS rhigh w=1u l=8.35u
 XR186 n185 n186 VSS rhigh w=1u l=8.35u
@@ -223,7 +223,7 @@ XR203 n202 n203 VSS rhigh w=1u l=8.35u
 XR204 n203 VRAIL VSS rhigh w=1u l=8.35u
 
 * DUMMIES
-XRD1 VSS VSS VSS rhigh w=1u l=8.35u
+XRD1 VSS VSS VSS rhigh w=1u l=8.35u ; two at each end, so the end units etch like the rest
 XRD2 VSS VSS VSS rhigh w=1u l=8.35u
 XRD3 VRAIL VRAIL VSS rhigh w=1u l=8.35u
 XRD4 VRAIL VRAIL VSS rhigh w=1u l=8.35u

@@ -1,183 +1,199 @@
 .subckt limiter VRAIL VSS TAPL CASL
 
+* The shunt is a subcircuit of its own so that limiter_loop can break the
+* loop at its gate.
+xcontrol VRAIL VSS TAPL CASL G limiter_control
+xshunt VRAIL G VSS limiter_shunt
+.ends limiter
+
+.subckt limiter_control VRAIL VSS TAPL CASL G
+
 * COMPARATOR PAIR
-XQA1 C1 TAPL E1 VSS npn13G2
-XQA2 C1 TAPL E1 VSS npn13G2
-XQA3 C1 TAPL E1 VSS npn13G2
-XQA4 C1 TAPL E1 VSS npn13G2
-XQA5 C1 TAPL E1 VSS npn13G2
-XQA6 C1 TAPL E1 VSS npn13G2
-XQA7 C1 TAPL E1 VSS npn13G2
-XQA8 C1 TAPL E1 VSS npn13G2
-XQB1 C2 TAPL E2 VSS npn13G2
-XQB2 C2 TAPL E2 VSS npn13G2
-XQB3 C2 TAPL E2 VSS npn13G2
-XQB4 C2 TAPL E2 VSS npn13G2
-XQB5 C2 TAPL E2 VSS npn13G2
-XQB6 C2 TAPL E2 VSS npn13G2
-XQB7 C2 TAPL E2 VSS npn13G2
-XQB8 C2 TAPL E2 VSS npn13G2
-XQB9 C2 TAPL E2 VSS npn13G2
-XQB10 C2 TAPL E2 VSS npn13G2
-XQB11 C2 TAPL E2 VSS npn13G2
-XQB12 C2 TAPL E2 VSS npn13G2
-XQB13 C2 TAPL E2 VSS npn13G2
-XQB14 C2 TAPL E2 VSS npn13G2
-XQB15 C2 TAPL E2 VSS npn13G2
-XQB16 C2 TAPL E2 VSS npn13G2
-XQB17 C2 TAPL E2 VSS npn13G2
-XQB18 C2 TAPL E2 VSS npn13G2
-XQB19 C2 TAPL E2 VSS npn13G2
-XQB20 C2 TAPL E2 VSS npn13G2
-XQB21 C2 TAPL E2 VSS npn13G2
-XQB22 C2 TAPL E2 VSS npn13G2
-XQB23 C2 TAPL E2 VSS npn13G2
-XQB24 C2 TAPL E2 VSS npn13G2
-XQB25 C2 TAPL E2 VSS npn13G2
-XQB26 C2 TAPL E2 VSS npn13G2
-XQB27 C2 TAPL E2 VSS npn13G2
-XQB28 C2 TAPL E2 VSS npn13G2
-XQB29 C2 TAPL E2 VSS npn13G2
-XQB30 C2 TAPL E2 VSS npn13G2
-XQB31 C2 TAPL E2 VSS npn13G2
-XQB32 C2 TAPL E2 VSS npn13G2
-XQB33 C2 TAPL E2 VSS npn13G2
-XQB34 C2 TAPL E2 VSS npn13G2
-XQB35 C2 TAPL E2 VSS npn13G2
-XQB36 C2 TAPL E2 VSS npn13G2
-XQB37 C2 TAPL E2 VSS npn13G2
-XQB38 C2 TAPL E2 VSS npn13G2
-XQB39 C2 TAPL E2 VSS npn13G2
-XQB40 C2 TAPL E2 VSS npn13G2
-XQB41 C2 TAPL E2 VSS npn13G2
-XQB42 C2 TAPL E2 VSS npn13G2
-XQB43 C2 TAPL E2 VSS npn13G2
-XQB44 C2 TAPL E2 VSS npn13G2
-XQB45 C2 TAPL E2 VSS npn13G2
-XQB46 C2 TAPL E2 VSS npn13G2
-XQB47 C2 TAPL E2 VSS npn13G2
-XQB48 C2 TAPL E2 VSS npn13G2
-XQB49 C2 TAPL E2 VSS npn13G2
-XQB50 C2 TAPL E2 VSS npn13G2
-XQB51 C2 TAPL E2 VSS npn13G2
-XQB52 C2 TAPL E2 VSS npn13G2
-XQB53 C2 TAPL E2 VSS npn13G2
-XQB54 C2 TAPL E2 VSS npn13G2
-XQB55 C2 TAPL E2 VSS npn13G2
-XQB56 C2 TAPL E2 VSS npn13G2
-XQB57 C2 TAPL E2 VSS npn13G2
-XQB58 C2 TAPL E2 VSS npn13G2
-XQB59 C2 TAPL E2 VSS npn13G2
-XQB60 C2 TAPL E2 VSS npn13G2
-XQB61 C2 TAPL E2 VSS npn13G2
-XQB62 C2 TAPL E2 VSS npn13G2
-XQB63 C2 TAPL E2 VSS npn13G2
-XQB64 C2 TAPL E2 VSS npn13G2
+XQA1 C1 TAPL E1 VSS npn13G2 selft=0 ; Q1 unit; eight separate instances so their Is draws average; no self-heating, which stalls the solver near zero current
+XQA2 C1 TAPL E1 VSS npn13G2 selft=0 ; as XQA1
+XQA3 C1 TAPL E1 VSS npn13G2 selft=0 ; as XQA1
+XQA4 C1 TAPL E1 VSS npn13G2 selft=0 ; as XQA1
+XQA5 C1 TAPL E1 VSS npn13G2 selft=0 ; as XQA1
+XQA6 C1 TAPL E1 VSS npn13G2 selft=0 ; as XQA1
+XQA7 C1 TAPL E1 VSS npn13G2 selft=0 ; as XQA1
+XQA8 C1 TAPL E1 VSS npn13G2 selft=0 ; as XQA1
+XQB1 C2 TAPL E2 VSS npn13G2 selft=0 ; Q2 unit; 64 make the 1:8 ratio, 54 mV of delta Vbe
+XQB2 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB3 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB4 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB5 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB6 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB7 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB8 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB9 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB10 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB11 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB12 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB13 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB14 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB15 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB16 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB17 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB18 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB19 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB20 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB21 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB22 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB23 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB24 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB25 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB26 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB27 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB28 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB29 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB30 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB31 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB32 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB33 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB34 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB35 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB36 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB37 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB38 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB39 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB40 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB41 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB42 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB43 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB44 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB45 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB46 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB47 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB48 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB49 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB50 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB51 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB52 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB53 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB54 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB55 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB56 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB57 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB58 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB59 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB60 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB61 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB62 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB63 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB64 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
 
 * EMITTER RESISTORS
-XR1_1 E2 R1N1 VSS rhigh w=1u l=20u
-XR1_2 R1N1 R1N2 VSS rhigh w=1u l=20u
-XR1_3 R1N2 R1N3 VSS rhigh w=1u l=20u
-XR1_4 R1N3 R1N4 VSS rhigh w=1u l=20u
-XR1_5 R1N4 R1N5 VSS rhigh w=1u l=20u
-XR1_6 R1N5 R1N6 VSS rhigh w=1u l=20u
-XR1_7 R1N6 R1N7 VSS rhigh w=1u l=20u
-XR1_8 R1N7 R1N8 VSS rhigh w=1u l=20u
-XR1_9 R1N8 R1N9 VSS rhigh w=1u l=20u
-XR1_10 R1N9 E1 VSS rhigh w=1u l=20u
-XR2_1 E1 R2N1 VSS rhigh w=1u l=20u
-XR2_2 R2N1 R2N2 VSS rhigh w=1u l=20u
-XR2_3 R2N2 R2N3 VSS rhigh w=1u l=20u
-XR2_4 R2N3 R2N4 VSS rhigh w=1u l=20u
-XR2_5 R2N4 R2N5 VSS rhigh w=1u l=20u
-XR2_6 R2N5 R2N6 VSS rhigh w=1u l=20u
-XR2_7 R2N6 R2N7 VSS rhigh w=1u l=20u
-XR2_8 R2N7 R2N8 VSS rhigh w=1u l=20u
-XR2_9 R2N8 R2N9 VSS rhigh w=1u l=20u
-XR2_10 R2N9 R2N10 VSS rhigh w=1u l=20u
-XR2_11 R2N10 R2N11 VSS rhigh w=1u l=20u
-XR2_12 R2N11 R2N12 VSS rhigh w=1u l=20u
-XR2_13 R2N12 R2N13 VSS rhigh w=1u l=20u
-XR2_14 R2N13 R2N14 VSS rhigh w=1u l=20u
-XR2_15 R2N14 R2N15 VSS rhigh w=1u l=20u
-XR2_16 R2N15 R2N16 VSS rhigh w=1u l=20u
-XR2_17 R2N16 R2N17 VSS rhigh w=1u l=20u
-XR2_18 R2N17 R2N18 VSS rhigh w=1u l=20u
-XR2_19 R2N18 R2N19 VSS rhigh w=1u l=20u
-XR2_20 R2N19 R2N20 VSS rhigh w=1u l=20u
-XR2_21 R2N20 R2N21 VSS rhigh w=1u l=20u
-XR2_22 R2N21 R2N22 VSS rhigh w=1u l=20u
-XR2_23 R2N22 R2N23 VSS rhigh w=1u l=20u
-XR2_24 R2N23 R2N24 VSS rhigh w=1u l=20u
-XR2_25 R2N24 R2N25 VSS rhigh w=1u l=20u
-XR2_26 R2N25 R2N26 VSS rhigh w=1u l=20u
-XR2_27 R2N26 R2N27 VSS rhigh w=1u l=20u
-XR2_28 R2N27 R2N28 VSS rhigh w=1u l=20u
-XR2_29 R2N28 R2N29 VSS rhigh w=1u l=20u
-XR2_30 R2N29 R2N30 VSS rhigh w=1u l=20u
-XR2_31 R2N30 R2N31 VSS rhigh w=1u l=20u
-XR2_32 R2N31 R2N32 VSS rhigh w=1u l=20u
-XR2_33 R2N32 R2N33 VSS rhigh w=1u l=20u
-XR2_34 R2N33 R2N34 VSS rhigh w=1u l=20u
-XR2_35 R2N34 R2N35 VSS rhigh w=1u l=20u
-XR2_36 R2N35 R2N36 VSS rhigh w=1u l=20u
-XR2_37 R2N36 R2N37 VSS rhigh w=1u l=20u
-XR2_38 R2N37 R2N38 VSS rhigh w=1u l=20u
-XR2_39 R2N38 R2N39 VSS rhigh w=1u l=20u
-XR2_40 R2N39 R2N40 VSS rhigh w=1u l=20u
-XR2_41 R2N40 VSS VSS rhigh w=1u l=20u
+XR1_1 E2 R1N1 VSS rhigh w=1u l=20u ; R1 unit, 27 kohm; ten set 0.2 uA a side at the trip
+XR1_2 R1N1 R1N2 VSS rhigh w=1u l=20u ; as XR1_1
+XR1_3 R1N2 R1N3 VSS rhigh w=1u l=20u ; as XR1_1
+XR1_4 R1N3 R1N4 VSS rhigh w=1u l=20u ; as XR1_1
+XR1_5 R1N4 R1N5 VSS rhigh w=1u l=20u ; as XR1_1
+XR1_6 R1N5 R1N6 VSS rhigh w=1u l=20u ; as XR1_1
+XR1_7 R1N6 R1N7 VSS rhigh w=1u l=20u ; as XR1_1
+XR1_8 R1N7 R1N8 VSS rhigh w=1u l=20u ; as XR1_1
+XR1_9 R1N8 R1N9 VSS rhigh w=1u l=20u ; as XR1_1
+XR1_10 R1N9 E1 VSS rhigh w=1u l=20u ; as XR1_1
+XR2_1 E1 R2N1 VSS rhigh w=1u l=20u ; R2 unit; 41 set V_BL near 1.02 V
+XR2_2 R2N1 R2N2 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_3 R2N2 R2N3 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_4 R2N3 R2N4 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_5 R2N4 R2N5 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_6 R2N5 R2N6 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_7 R2N6 R2N7 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_8 R2N7 R2N8 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_9 R2N8 R2N9 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_10 R2N9 R2N10 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_11 R2N10 R2N11 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_12 R2N11 R2N12 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_13 R2N12 R2N13 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_14 R2N13 R2N14 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_15 R2N14 R2N15 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_16 R2N15 R2N16 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_17 R2N16 R2N17 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_18 R2N17 R2N18 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_19 R2N18 R2N19 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_20 R2N19 R2N20 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_21 R2N20 R2N21 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_22 R2N21 R2N22 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_23 R2N22 R2N23 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_24 R2N23 R2N24 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_25 R2N24 R2N25 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_26 R2N25 R2N26 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_27 R2N26 R2N27 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_28 R2N27 R2N28 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_29 R2N28 R2N29 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_30 R2N29 R2N30 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_31 R2N30 R2N31 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_32 R2N31 R2N32 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_33 R2N32 R2N33 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_34 R2N33 R2N34 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_35 R2N34 R2N35 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_36 R2N35 R2N36 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_37 R2N36 R2N37 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_38 R2N37 R2N38 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_39 R2N38 R2N39 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_40 R2N39 R2N40 VSS rhigh w=1u l=20u ; as XR2_1
+XR2_41 R2N40 VSS VSS rhigh w=1u l=20u ; as XR2_1
 
 * CASCODES AND LOADS
-XMC1 D1 CASL C1 VSS sg13_hv_nmos w=2u l=1u
-XMC2 D2 CASL C2 VSS sg13_hv_nmos w=2u l=1u
-XCBAL C1 VSS cap_cmim w=9.5u l=9.5u
-XMP1 D1 D1 VRAIL VRAIL sg13_hv_pmos w=2u l=2u
-XMP2 D2 D2 VRAIL VRAIL sg13_hv_pmos w=2u l=2u
+XMC1 D1 CASL C1 VSS sg13_hv_nmos w=2u l=1u ; holds Vce of Q1 near 0.8 V at the clamp
+XMC2 D2 CASL C2 VSS sg13_hv_nmos w=2u l=1u ; as XMC1
+XCBAL C1 VSS cap_cmim w=9.5u l=9.5u ; 0.14 pF, evens C1 against the 64-unit collector load on C2
+XMP1 D1 D1 VRAIL VRAIL sg13_hv_pmos w=2u l=2u ; long diode load, matches at 0.2 uA
+XMP2 D2 D2 VRAIL VRAIL sg13_hv_pmos w=2u l=2u ; as XMP1
 
 * OUTPUT STAGE
-XMP3 OUT D1 VRAIL VRAIL sg13_hv_pmos w=4u l=2u ng=2
-XMP4 N2 D2 VRAIL VRAIL sg13_hv_pmos w=4u l=2u ng=2
-XMN2 N2 N2 VSS VSS sg13_hv_nmos w=1u l=2u
-XMN3 OUT N2 VSS VSS sg13_hv_nmos w=1u l=2u
-XCC OUT CZ cap_cmim w=70u l=70u
-XRZ CZ VSS VSS rhigh w=1u l=500u
-XMFL VRAIL VREF OUT VSS sg13_hv_nmos w=1u l=1u
-XMPR VREF D1 VRAIL VRAIL sg13_hv_pmos w=0.3u l=12u
-XMR1 VREF VREF RF1 VSS sg13_hv_nmos w=1u l=1u
-XMR2 RF1 RF1 RF2 VSS sg13_hv_nmos w=4u l=0.45u
-XMR3 RF2 RF2 VSS VSS sg13_hv_nmos w=6u l=0.45u
-XCG OUT VSS cap_cmim w=16u l=16u
+XMP3 OUT D1 VRAIL VRAIL sg13_hv_pmos w=4u l=2u ng=2 ; twice the Q1 current into OUT
+XMP4 N2 D2 VRAIL VRAIL sg13_hv_pmos w=4u l=2u ng=2 ; twice the Q2 current into N2
+XMN2 N2 N2 VSS VSS sg13_hv_nmos w=1u l=6u ; long diode, matches MN3
+XMN3 OUT N2 VSS VSS sg13_hv_nmos w=1u l=6u ; twice the Q2 current; 6u long for the gain at OUT
+XCC OUT CZ cap_cmim w=135u l=135u ; 27 pF; with RZ a zero near 4 kHz, for 1 nF outside at ff_hot
+XRZ CZ VSS VSS rhigh w=1u l=1000u ; 1.36 Mohm, sets the loop gain above the zero
+XMFL VRAIL VREF OUT VSS sg13_hv_nmos w=1u l=1u ; floor on OUT a Vth under VREF, so OUT starts near turn-on
+XMPR VREF D1 VRAIL VRAIL sg13_hv_pmos w=0.3u l=12u ; weak copy of the Q1 current for VREF
+XMR1 VREF VREF RF1 VSS sg13_hv_nmos w=1u l=1u ; VREF stack, about 1.6 V
+XMR2 RF1 RF1 RF2 VSS sg13_hv_nmos w=4u l=0.45u ; as XMR1
+XMR3 RF2 RF2 VSS VSS sg13_hv_nmos w=6u l=0.45u ; as XMR1
+XCG OUT VSS cap_cmim w=24u l=24u ; 0.86 pF, rolls OUT off below the rail pole at 3.5 mA
 
 * DRIVER
-XMF VRAIL OUT G VSS sg13_hv_nmos w=4u l=0.45u
-XRPD G VSS VSS rhigh w=1u l=1412u
-XMPD2 G G VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+XMF VRAIL OUT G VSS sg13_hv_nmos w=4u l=0.45u ; follower from OUT to the shunt gate
+XRPD G VSS VSS rhigh w=1u l=1412u ; 1.9 Mohm, bounds the gate level at idle
+XMPD2 G G VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; small diode, limits how far the slew path lifts G
+
+* BOOST
+* The compensated path moves OUT a few mV/us, too slow for a rail that rises
+* at 0.1 V/us. K wakes about 0.15 V over the clamp and lifts G directly.
+XMPK K D1 VRAIL VRAIL sg13_hv_pmos w=4u l=2u ng=2 ; twice the Q1 current, as XMP3
+XMNK K N2 VSS VSS sg13_hv_nmos w=1.1u l=6u ; 1.1 times MN3, so K rises only with Q1 10% above Q2
+XCK K VSS cap_cmim w=6u l=6u ; 54 fF, holds K low on a fast ramp
+XMK VRAIL K G VSS sg13_hv_nmos w=4u l=0.45u ; lifts G while K is up
 
 * SLEW PATH
-XCS VRAIL S cap_cmim w=10.8u l=10.8u
-XMPB VB D1 VRAIL VRAIL sg13_hv_pmos w=0.3u l=30u
-XMRB1 VB VB VB2 VSS sg13_hv_nmos w=2u l=1u
-XMRB2 VB2 VB2 VSS VSS sg13_hv_nmos w=4u l=1u
-XMCL D2 VB S VSS sg13_hv_nmos w=2u l=1u
-XMNS S S VSS VSS sg13_hv_nmos w=4u l=1u
-XMNM M S VSS VSS sg13_hv_nmos w=4u l=1u
-XMPM M M VRAIL VRAIL sg13_hv_pmos w=1u l=1u
-XMPO G M VRAIL VRAIL sg13_hv_pmos w=1u l=1u
-
-* SHUNT
-Vloop G GS 0
-XMSH VRAIL GS VSS VSS sg13_hv_nmos w=60u l=0.45u ng=12
+XCS VRAIL S cap_cmim w=10.8u l=10.8u ; 0.18 pF, 6 uA into S at 35 V/us
+XMPB VB D1 VRAIL VRAIL sg13_hv_pmos w=0.3u l=30u ; weak copy of the Q1 current for VB
+XMRB1 VB VB VB2 VSS sg13_hv_nmos w=2u l=1u ; VB stack for the S bias
+XMRB2 VB2 VB2 VSS VSS sg13_hv_nmos w=4u l=1u ; as XMRB1
+XMCL D2 VB S VSS sg13_hv_nmos w=2u l=1u ; small standing current in S, taken from D2
+XMNS S S VSS VSS sg13_hv_nmos w=4u l=1u ; bounded pull-down of S
+XMNM M S VSS VSS sg13_hv_nmos w=4u l=1u ; 1:1 copy of the S current
+XMPM M M VRAIL VRAIL sg13_hv_pmos w=1u l=1u ; diode of the mirror into G
+XMPO G M VRAIL VRAIL sg13_hv_pmos w=1u l=1u ; 1:1 copy into G
 
 * WIRE LOADS
-XWOUT OUT VSS cparasitic c=5f
-XWG G VSS cparasitic c=20f
-XWS S VSS cparasitic c=5f
-XWM M VSS cparasitic c=5f
-XWD1 D1 VSS cparasitic c=5f
-XWD2 D2 VSS cparasitic c=5f
-XWN2 N2 VSS cparasitic c=5f
-XWVB VB VSS cparasitic c=5f
-XWVB2 VB2 VSS cparasitic c=5f
-XWE1 E1 VSS cparasitic c=10f
-XWE2 E2 VSS cparasitic c=10f
-.ends limiter
+XWOUT OUT VSS cparasitic c=5f ; estimated wire load
+XWG G VSS cparasitic c=20f ; estimated wire load
+XWS S VSS cparasitic c=5f ; estimated wire load
+XWM M VSS cparasitic c=5f ; estimated wire load
+XWD1 D1 VSS cparasitic c=5f ; estimated wire load
+XWD2 D2 VSS cparasitic c=5f ; estimated wire load
+XWN2 N2 VSS cparasitic c=5f ; estimated wire load
+XWVB VB VSS cparasitic c=5f ; estimated wire load
+XWVB2 VB2 VSS cparasitic c=5f ; estimated wire load
+XWE1 E1 VSS cparasitic c=10f ; estimated wire load
+XWE2 E2 VSS cparasitic c=10f ; estimated wire load
+.ends limiter_control
+
+.subckt limiter_shunt VRAIL G VSS
+XMSH VRAIL G VSS VSS sg13_hv_nmos w=60u l=0.45u ng=12 ; minimum L; sized in the first cut for 3.45 mA at ss_cold
+.ends limiter_shunt

@@ -118,3 +118,32 @@ def test_settled_peak_rejects_late_peak():
     time, rail = _rf(3e-6, 2.9, 0.0, peak=(2.7e-6, 0.2))
     with pytest.raises(waveform.WaveformError):
         waveform.settled_peak(time, rail)
+
+
+def _notch_case(dip_first):
+    time = np.linspace(0, 4e-6, 4001)
+    rail = np.full_like(time, 2.9)
+    rail[(time > 1.0e-6) & (time < 3.0e-6)] = 2.6
+    rail[(time > 3.2e-6) & (time < 3.3e-6)] = 3.1
+    rail[(time > 0.2e-6) & (time < 0.3e-6)] = 3.2    # before the notch, not counted
+    nrst = rail.copy()
+    dips = ((time > 1.5e-6) & (time < 1.6e-6), (time > 3.5e-6) & (time < 3.6e-6))
+    nrst[dips[0]] = rail[dips[0]] * (0.4 if dip_first else 0.7)
+    nrst[dips[1]] = rail[dips[1]] * (0.7 if dip_first else 0.4)
+    return time, rail, nrst
+
+
+def test_notch_known_levels_both_orders():
+    for dip_first in (True, False):
+        low, high, dip = waveform.notch(*_notch_case(dip_first), notch_start=0.8e-6)
+        assert low == pytest.approx(2.6)
+        assert high == pytest.approx(3.1)
+        assert dip == pytest.approx(0.4)
+
+
+def test_notch_run_after_start_fails():
+    time, rail, nrst = _notch_case(True)
+    with pytest.raises(waveform.WaveformError):
+        waveform.notch(time, rail, nrst, notch_start=5e-6)
+    with pytest.raises(waveform.WaveformError):
+        waveform.notch(time, rail, nrst[:-1], notch_start=0.8e-6)

@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed twice before the circuits were built, by reading and hand
+calculation only. Each finding below is entered with its failing case, its
+severity, what was done about it, and the run of this project that covers it.
+Run names are benches of the sign-off configuration (``signoff run
+signoff/mahpor.toml``) unless a make target or test is named. The state given
+is that of the schematic first cut.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Multiplier wells on the anode forward-bias each drain junction by the
+       whole reverse voltage, so the rail collapses.
+     - fatal
+     - Every multiplier PMOS is netlisted drain on the anode and gate, source
+       and well on the cathode, with its well junction to the substrate as an
+       estimated load. The half-wave reference does the same.
+     - Rows diode_leak (bench stage, reverse over forward current below 1% at
+       every corner), rail_0dbm, hv_halfwave and fullwave_gain.
+   * - 2
+     - The kit's npn13G2 gives a zero-TC Brokaw trip near 1.04 to 1.09 V, so a
+       1.2 V design drifts by tens of mV over temperature and the cascode taps
+       over-stress the npn devices.
+     - serious
+     - G was set for zero TC on the kit's card (V_B 1.040 V from -40 to 105 C),
+       and every tap of the divider follows from that V_B.
+     - Bench brokaw_trip, rows threshold_fall at three corners and every vce
+       row.
+   * - 3
+     - The threshold budget worked at 27 C is exceeded at ff_hot (105 C).
+     - serious
+     - N = 16 is the first cut. The ff_hot 40-run set decides N before the
+       core is drawn.
+     - Row threshold_fall, 40 samples at each corner. Open, listed under
+       corners.
+   * - 4
+     - At +10 dBm into a discharged rail the limiter is too slow, and the rail
+       overshoots 3.3 V.
+     - fatal
+     - Slew path from VRAIL to the shunt gate with a bounded pull-down,
+       capacitors across the divider's legs, shunt sized for 3.45 mA at
+       ss_cold. The multiplier turned out to rise at about 3 V/us at +10 dBm
+       (see the design notes), below the review's 6 to 35 V/us.
+     - Rows rail_10dbm, hv_rf_10dbm, vce_rf_10dbm and limiter_pm.
+   * - 5
+     - Hysteresis and trim segments below TAPL raise the clamp while reset is
+       asserted.
+     - serious
+     - The hysteresis segment sits between TAPL and TAPM, so the reset state
+       lowers the clamp. The trim segments sit there too (second review,
+       case 3).
+     - Bench clamp, both reset states.
+   * - 6
+     - A carrier notch at heavy clamp drains the rail through the shunt, and
+       reset dips.
+     - serious
+     - The slew path pulls the shunt gate down with the rail.
+     - Bench notch. Not written yet, listed under notch.
+   * - 7
+     - The release count reaches below 1.0 V, where NRST is undefined, and
+       counts phantom releases.
+     - serious
+     - A release counts only from 1.0 V of rail, and a dip only after NRST has
+       reached 90% of the rail. A static pull-down holds NRST low from about
+       0.5 V.
+     - Rows release_fast, release_slow and powerup, and the unit test of the
+       release counter with a blip below 1.0 V.
+   * - 8
+     - The 915 MHz benches and CI do not fit their CPU budgets.
+     - serious
+     - Each RF bench runs only the cycles of the plan's table and starts near
+       its answer where the row allows. RF benches are listed first.
+     - CPU times and CI wall time in the README.
+   * - 9
+     - A 1 + 8 limiter pair spreads the clamp by 0.28 V at 3 sigma.
+     - minor
+     - The limiter pair has 8 + 64 units (second review, case 5).
+     - A clamp mismatch run. Not built yet, listed under corners.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - After a carrier notch at +10 dBm the rail returns faster than a plain
+       capacitor can lift the shunt gate, so the rail passes 3.3 V.
+     - serious
+     - The slew capacitor drives the shunt gate through a current-gain stage
+       in the limiter. The notch bench with rows on its peak rail and stress
+       is not written yet.
+     - Listed under notch.
+   * - 2
+     - A reset that releases far below the threshold passes every ramp and
+       power-up row.
+     - serious
+     - The release counter fails a run in which NRST goes above 10% of the
+       rail between 1.0 V and 1.92 V, the lowest falling threshold that the
+       specification allows.
+     - Unit tests of the release counter (early release and a reset that
+       follows the rail), rows release_fast, release_slow and powerup.
+   * - 3
+     - Trim at the bottom of the string moves the clamp by about 57 mV a step,
+       out of its window.
+     - serious
+     - The trim segments were moved between TAPL and TAPM. There a unit moves
+       the threshold by only 9.3 mV, so the step size and the clamp window
+       still conflict.
+     - Open, listed under trim.
+   * - 4
+     - The +10 dBm bench can end before the rail reaches the clamp, and its
+       row then passes.
+     - serious
+     - The peak is taken only once the rail has peaked and then drifted by
+       less than 2 mV/us for 1 us, and the run fails otherwise.
+     - Unit tests of the settled-peak measure. Bench rf_10dbm.
+   * - 5
+     - Limiter mismatch exceeds the clamp window and is never sampled.
+     - serious
+     - The limiter pair has 8 + 64 units. The mismatch row on the settled clamp
+       is not built yet.
+     - Listed under corners.
+   * - 6
+     - Limiter stability is shown only without the external rail capacitor.
+     - serious
+     - The permitted external capacitance on VRAIL is 0 to 1 nF, and the loop
+       is run across it at both feed currents.
+     - Row limiter_pm_cext.

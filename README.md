@@ -1,0 +1,85 @@
+# Mahpor
+
+Mahpor is the power entry of a batteryless UHF sensor tag in IHP SG13G2. A
+six-stage full-wave parallel multiplier rectifies the 915 MHz carrier of a
+400 ohm differential antenna onto the rail VRAIL. A shunt limiter clamps the
+rail near 2.9 V. A Brokaw bandgap comparator watches the rail through a
+high-resistance divider and drives the active-low reset NRST through a
+hysteresis stage and a Schmitt buffer, with a falling threshold of 2.00 V
+untrimmed.
+
+```
+            +--------------+  VRAIL
+ ANTP o-----|  multiplier  |---+----------+-------------+---------------+-----o VRAIL
+            | 6 full-wave  |   |          |             |               |
+ ANTN o-----|  stages      | railcap   divider       limiter        brokaw
+            +--------------+  100 pF    rhigh    TAPL-> npn cmp    TAPM -> npn 1:8
+                 |             |         |       CASL-> cascodes   CASM -> cascodes
+ VSS  o----------+-------------+---------+        slew path        bias, start-up
+                                         ^        shunt NMOS          | OUTP/OUTN
+                                         | HYSG                       v
+                                         +---------------------- hysteresis --> Schmitt --o NRST
+```
+
+| Port | Direction | Description |
+|---|---|---|
+| ANTP, ANTN | input | antenna terminals, 915 MHz |
+| VRAIL | output | DC rail, 0 to 3.3 V, 2.5 V nominal |
+| NRST | output | reset, low while the rail is below the threshold |
+| VSS | supply | ground and substrate |
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+The project needs ngspice, Python 3 with numpy and pytest, make, the IHP
+SG13G2 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which
+judges every figure against the specification. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`, which CI prints.
+
+```
+make test       # unit tests of the project's measurements
+make signoff    # signoff run signoff/mahpor.toml, whole
+```
+
+`make check` runs both and prints the pending list, and `.ci/run` installs
+what is missing and runs `make check`.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| spice/ | one subcircuit a file: multiplier, railcap, divider, brokaw, hysteresis, limiter, and the top mahpor |
+| benches/ | one ngspice deck a bench, the antenna fixture and the tuned inductor (tune.inc) |
+| benches/reference/ | the half-wave multiplier that the full-wave one is compared with |
+| mahpor/ | measurements taken from waveforms (release count, settled rail, device stress) |
+| tests/ | unit tests of those measurements, with their inputs in tests/cases/ |
+| tools/tune.py | tunes the antenna's series inductor at tt (`make tune`) |
+| signoff/ | the sign-off configuration, the locked rows and the pending list |
+| doc/ | the design review and the design notes |
+
+## Benches
+
+Every bench carries the whole macro unless the table says otherwise, and
+every deck prints the highest npn13G2 collector-emitter voltage (vce_max_v)
+and the highest voltage across any terminal pair of an sg13_hv device
+(hv_max_v).
+
+BENCH_TABLE
+
+The series inductor is tuned once at tt for the highest settled rail at
+0 dBm with the 10 uA load (`make tune`, which writes benches/tune.inc with
+every point it ran). It came out at 258 nH for the full-wave multiplier and
+65 nH for the half-wave reference.
+
+RF decks use gear integration with reltol 1e-4 and let the truncation error
+set the step. KLU is used in transients. The kit's npn13G2 self-heating is
+turned off in every instance, because its thermal node stalled the solver
+at ss_cold and the devices dissipate microwatts.
+
+## CPU time
+
+CPU_TABLE
