@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/mahpor.toml
 
-.PHONY: check test signoff pending tune
+.PHONY: check test signoff pending tune results
 
 check: test signoff pending
 
@@ -20,3 +20,6 @@ pending:
 
 tune:
 	$(PYTHON) tools/tune.py
+
+results:
+	$(PYTHON) tools/results.py

@@ -18,7 +18,7 @@ RLOAD VRAIL 0 240k
 
 * RUN
 * Every node starts at 0 V (uic), so the rail is discharged. The run is at most
-* 5000 carrier cycles and stops once the rail passes 2.8 V, well above the
+* 5000 carrier cycles and stops once the rail passes 2.75 V, well above the
 * rising threshold and below the clamp. The release lags the rail by about
 * 0.7 us at this rise rate. The step is left to the truncation error below
 * T/15. Trapezoidal steps would take 60% of the time, but they ring as the
@@ -29,7 +29,7 @@ listing e > devices.lst
 shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail) v(nrst)
-stop when v(vrail) > 2.8
+stop when v(vrail) > 2.75
 tran 54.6p 5.464u 0 72.9p uic
 rusage time
 write stress.raw

@@ -14,15 +14,16 @@ xdut ANTP ANTN VRAIL NRST 0 mahpor
 Cnrst NRST 0 100f
 
 * RUN
-* Every node starts at 0 V (uic), so the rail is discharged. 5000 carrier
-* cycles, so that the rail has peaked and then settled for 1 us, which the
-* post checks.
+* Every node starts at 0 V (uic), so the rail is discharged. 3000 carrier
+* cycles: the envelope's 1 us, about 1.3 us of rise into the clamp, and 1 us
+* in which the post requires the rail to have peaked and settled. A run that
+* has not settled gives no figure.
 .control
 listing e > devices.lst
 shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail) v(nrst)
-tran 54.6p 5.464u 0 72.9p uic
+tran 54.6p 3.279u 0 72.9p uic
 rusage time
 write stress.raw
 .endc

@@ -41,18 +41,20 @@ First review
    * - 3
      - The threshold budget worked at 27 C is exceeded at ff_hot (105 C).
      - serious
-     - N = 16 is the first cut. The ff_hot 40-run set decides N before the
-       core is drawn.
-     - Row threshold_fall, 40 samples at each corner. Open, listed under
-       corners.
+     - N = 16 was the first cut. Its ff_hot 40-run set gave mean minus
+       3 sigma of 1.917 V, 3 mV under the window, so the core now has Q1 of 32
+       and Q2 of 256 units.
+     - Row threshold_fall, 40 samples at each corner.
    * - 4
      - At +10 dBm into a discharged rail the limiter is too slow, and the rail
        overshoots 3.3 V.
      - fatal
      - Slew path from VRAIL to the shunt gate with a bounded pull-down,
        capacitors across the divider's legs, shunt sized for 3.45 mA at
-       ss_cold. The multiplier turned out to rise at about 3 V/us at +10 dBm
-       (see the design notes), below the review's 6 to 35 V/us.
+       ss_cold, and a boost branch that lifts the shunt gate 0.15 V over the
+       clamp. The multiplier turned out to rise at about 3 V/us at +10 dBm
+       (see the design notes), below the review's 6 to 35 V/us. A 3.5 mA
+       current step at 35 V/us still overshoots, listed as limiter_step.
      - Rows rail_10dbm, hv_rf_10dbm, vce_rf_10dbm and limiter_pm.
    * - 5
      - Hysteresis and trim segments below TAPL raise the clamp while reset is
@@ -61,13 +63,15 @@ First review
      - The hysteresis segment sits between TAPL and TAPM, so the reset state
        lowers the clamp. The trim segments sit there too (second review,
        case 3).
-     - Bench clamp, both reset states.
+     - Rows clamp_released (bench clamp, the whole macro fed by 10 uA and
+       3.5 mA) and clamp_reset (bench limiter_loop with HYSG at the rail).
    * - 6
      - A carrier notch at heavy clamp drains the rail through the shunt, and
        reset dips.
      - serious
      - The slew path pulls the shunt gate down with the rail.
-     - Bench notch. Not written yet, listed under notch.
+     - Bench notch, rows notch_nrst, notch_rail_min and notch_rail_peak at
+       tt.
    * - 7
      - The release count reaches below 1.0 V, where NRST is undefined, and
        counts phantom releases.
@@ -87,7 +91,7 @@ First review
      - A 1 + 8 limiter pair spreads the clamp by 0.28 V at 3 sigma.
      - minor
      - The limiter pair has 8 + 64 units (second review, case 5).
-     - A clamp mismatch run. Not built yet, listed under corners.
+     - A clamp mismatch row. Not built yet, listed under corners.
 
 Second review
 -------------
@@ -106,9 +110,9 @@ Second review
        capacitor can lift the shunt gate, so the rail passes 3.3 V.
      - serious
      - The slew capacitor drives the shunt gate through a current-gain stage
-       in the limiter. The notch bench with rows on its peak rail and stress
-       is not written yet.
-     - Listed under notch.
+       in the limiter, and the boost branch lifts the gate once the
+       comparator is 10% out of balance.
+     - Bench notch, rows notch_rail_peak, vce_notch and hv_notch at tt.
    * - 2
      - A reset that releases far below the threshold passes every ramp and
        power-up row.
@@ -143,5 +147,7 @@ Second review
      - Limiter stability is shown only without the external rail capacitor.
      - serious
      - The permitted external capacitance on VRAIL is 0 to 1 nF, and the loop
-       is run across it at both feed currents.
+       is run across it at both feed currents. The first cut gave 32 degrees
+       at 10 uA with 1 nF. A larger compensation capacitor and resistor
+       brought the zero below the crossover.
      - Row limiter_pm_cext.

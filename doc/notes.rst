@@ -43,6 +43,30 @@ Late release on the 10 us ramp
    Seen: the release came late on the fast ramp. Fix: a 0.18 pF balance
    capacitor evens the two sides of the second stage on fast edges.
 
+Operating point of the whole macro
+   Seen: the threshold bench's operating point failed in 87 of 120 runs
+   (singular matrix in the limiter and divider), and a current-fed macro
+   fell back to a transient operating point with the rail near 0.96 V. Fix:
+   the threshold bench starts from a discharged rail with uic, and the loop
+   bench holds only the divider, rail capacitor and limiter, with a nodeset
+   and a check that the rail and shunt current are where they belong.
+
+Threshold read low and hysteresis read high
+   Seen: the triangle gave 24 mV under the static threshold and 110 mV of
+   hysteresis against 80 mV by design. Cause: the 1 kohm rail source let the
+   crowbar current at the Schmitt flip dip the rail by 11 mV, and the gain
+   stage's 0.15 uA takes about 12 mV of a 2 mV/us ramp to decide. Fix: a
+   10 ohm source and 0.2 mV/us through each threshold. The delay error is
+   now 2.7 mV at tt.
+
+Threshold spread at ff_hot with N = 16
+   Seen: the 40-run set at ff_hot gave a mean of 1.987 V and a sigma of
+   23.5 mV, so mean minus 3 sigma was 1.917 V, 3 mV under the window. The
+   npn Is draws gave 17.6 mV of sigma and the gain stage's mirrors 7.6 mV.
+   Fix: Q1 of 32 and Q2 of 256 units, as the threshold budget requires once
+   the worst corner passes 65 mV, with R2 at 45 units to restore zero TC
+   (V_B 1.043 V at tt).
+
 Trim step
    Seen: with the trim segments between TAPL and TAPM (second review, case 3)
    a unit moves the threshold by only 9.3 mV, not 20 mV. A 20 mV step there
@@ -64,9 +88,41 @@ Limit cycle at the clamp
    Seen: the loop oscillated at the clamp. Fix: a series RC on the driver
    output.
 
+Phase margin with 1 nF outside
+   Seen: 32 degrees at 10 uA with 1 nF on the rail. Cause: two integrators
+   (the driver output and the rail) with the compensation zero at 32 kHz,
+   above the 11 kHz crossover. Fix: 27 pF and 1.36 Mohm put the zero near
+   4 kHz, and a larger capacitor on the driver output rolls it off before
+   the rail pole at 3.5 mA.
+
+Clamp moved 93 mV with shunt current
+   Seen: the clamp rose from 10 uA to 3.5 mA by 93 mV, to 3.07 V. Cause: the
+   driver output had a gain of only about 30 from TAPL. Fix: longer
+   output-stage NMOS (6 um), which brings the move to 28 mV.
+
+Second stable state with a cascoded output stage
+   Seen: at ff_hot a cascode on the output stage held the rail at 0.96 V
+   with the shunt on. Fix: the cascode was dropped in favour of the long
+   output devices.
+
+Overshoot on a slow feed from a discharged rail
+   Seen: the compensated driver slews at 2 to 5 mV/us, so a 10 uA feed took
+   the rail to 3.43 V before the clamp caught it. Fix: a boost branch lifts
+   the shunt gate once the Q1 current is 10% above Q2, about 0.15 V over the
+   clamp. The peak is now 3.16 V. Open: a 3.5 mA feed stepped in 1 us still
+   reaches about 5.8 V, because the gate cannot be lifted past about 1.1 V.
+   The multiplier's own source impedance bounds the real case, which the
+   rf_10dbm bench shows.
+
+Ideal source inside the limiter
+   Seen: the first cut carried a 0 V source at the shunt gate to break the
+   loop. Fix: the shunt is a subcircuit of its own, and the loop bench breaks
+   the loop between the two.
+
 Self-heating of the npn13G2 devices
    Seen: ramp_slow stopped at ss_cold with "timestep too small" in a limiter
    npn near 0.85 ms. Cause: the kit's thermal node stalls the solver at very
    low current and cold. Fix: self-heating is turned off in each npn13G2
-   instance (selft=0). At the currents of this design (microamps at at most
-   1.5 V) the temperature rise is well under 0.1 K.
+   instance (selft=0). The whole limiter draws under 1 uA at 2.4 V and the
+   Brokaw core about 1.2 uA, so each unit carries well under a microamp and
+   the heating left out is a few millikelvin.

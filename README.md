@@ -30,7 +30,11 @@ untrimmed.
 
 ## Results
 
-RESULTS_TABLE
+The table is written by `make results` (tools/results.py) from the sign-off
+run named below it, and every figure in it comes from the schematic.
+
+<!-- RESULTS start -->
+<!-- RESULTS end -->
 
 ## Set-up
 
@@ -68,7 +72,26 @@ every deck prints the highest npn13G2 collector-emitter voltage (vce_max_v)
 and the highest voltage across any terminal pair of an sg13_hv device
 (hv_max_v).
 
-BENCH_TABLE
+| Bench | Circuit and stimulus | Figures |
+|---|---|---|
+| powerup | 0 dBm, 10 uA load, from a discharged rail until the rail passes 2.75 V (at most 5000 cycles) | releases |
+| rf_10dbm | +10 dBm with a 1 us envelope rise, no load, from a discharged rail, 3000 cycles | rail_peak_v, once peaked and settled |
+| notch | +10 dBm, 10 uA load, from 2.70 V, a 2 us carrier notch at 1 us | rail_min_v, rail_peak_v, nrst_dip_ratio |
+| rf_0dbm | multiplier, rail capacitor, divider and limiter, with the Brokaw comparator and hysteresis stage as a 1.40 Mohm resistor; 0 dBm, 10 uA load, from 2.70 V, 2500 cycles | rail_v, once settled to 2 mV/us |
+| ramp_fast, ramp_slow | rail ramp 0 to 2.5 V in 10 us and 1 ms through 1 kohm, 10 uA load | releases, nrst_ratio_max, start_v |
+| threshold | rail from 0 V, then 0.2 mV/us through each threshold, 10 ohm source | fall_v, hyst_mv |
+| quiescent | rail held at 2.5 V | iq_ua |
+| limiter_loop | divider, rail capacitor and limiter fed by a current, loop broken at the shunt gate (double injection) | pm_deg, clamp_reset_v |
+| clamp | whole macro fed by a current ramped from 10 uA | clamp_released_v |
+| halfwave | full-wave and half-wave multipliers at 0 dBm, each behind its own tuned inductor, rail held at 2.4 V | ratio |
+| stage | one multiplier diode forward and reverse | leak_ratio |
+| brokaw_trip | Brokaw core and hysteresis stage, tap swept at 1 mV/us | vb_v |
+| noise | divider, core and gain stage held at the falling threshold by a bench servo, .noise referred to the rail | vth_rms_mv |
+
+The noise bench's servo is made of ideal controlled sources with a pole near
+1e-10 Hz. It sits in the bench, outside the macro, and only sets the rail of
+the operating point. The threshold noise is therefore an estimate from
+.noise, as ngspice's devices are silent in transient.
 
 The series inductor is tuned once at tt for the highest settled rail at
 0 dBm with the 10 uA load (`make tune`, which writes benches/tune.inc with
@@ -82,4 +105,5 @@ at ss_cold and the devices dissipate microwatts.
 
 ## CPU time
 
-CPU_TABLE
+<!-- CPU start -->
+<!-- CPU end -->
