@@ -26,8 +26,9 @@ shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail) v(nrst)
 
-* Steps of 1 us at most, so that no step jumps across a flip
-tran 0.1u 1948u 0 1u uic
+* Steps of 0.5 us at most, so that no step jumps across a flip. With 1 us, one
+* run in 120 (ff_hot, sample 1) stalled in a Brokaw npn at the falling flip.
+tran 0.1u 1948u 0 0.5u uic
 rusage time
 
 * CROSSINGS

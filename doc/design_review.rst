@@ -54,8 +54,10 @@ First review
        ss_cold, and a boost branch that lifts the shunt gate 0.15 V over the
        clamp. The multiplier turned out to rise at about 3 V/us at +10 dBm
        (see the design notes), below the review's 6 to 35 V/us. A 3.5 mA
-       current step at 35 V/us still overshoots, listed as limiter_step.
-     - Rows rail_10dbm, hv_rf_10dbm, vce_rf_10dbm and limiter_pm.
+       current step at 35 V/us still overshoots, listed as limiter_step. At
+       carrier speed the clamp is still not held (design notes), so the case
+       is open.
+     - Rows rail_10dbm, hv_rf_10dbm, vce_rf_10dbm (pending) and limiter_pm.
    * - 5
      - Hysteresis and trim segments below TAPL raise the clamp while reset is
        asserted.
@@ -71,7 +73,8 @@ First review
      - serious
      - The slew path pulls the shunt gate down with the rail.
      - Bench notch, rows notch_nrst, notch_rail_min and notch_rail_peak at
-       tt.
+       tt. Open: the clamp is not held at carrier speed, so these rows are
+       pending.
    * - 7
      - The release count reaches below 1.0 V, where NRST is undefined, and
        counts phantom releases.
@@ -85,8 +88,11 @@ First review
      - The 915 MHz benches and CI do not fit their CPU budgets.
      - serious
      - Each RF bench runs only the cycles of the plan's table and starts near
-       its answer where the row allows. RF benches are listed first.
-     - CPU times and CI wall time in the README.
+       its answer where the row allows, rf_0dbm carries the Brokaw comparator
+       and hysteresis stage as a resistor, and RF benches are listed first.
+       A carrier cycle of the whole macro still costs about 0.4 s, so CI
+       takes longer than 30 minutes.
+     - CPU times and CI wall time in the README. Open, listed as ci_time.
    * - 9
      - A 1 + 8 limiter pair spreads the clamp by 0.28 V at 3 sigma.
      - minor
@@ -113,6 +119,7 @@ Second review
        in the limiter, and the boost branch lifts the gate once the
        comparator is 10% out of balance.
      - Bench notch, rows notch_rail_peak, vce_notch and hv_notch at tt.
+       Still open and listed: the rail passed 3.3 V after a notch at tt.
    * - 2
      - A reset that releases far below the threshold passes every ramp and
        power-up row.
@@ -135,7 +142,9 @@ Second review
        row then passes.
      - serious
      - The peak is taken only once the rail has peaked and then drifted by
-       less than 2 mV/us for 1 us, and the run fails otherwise.
+       less than 2 mV/us for 1 us, and the run fails otherwise. The bench
+       runs 3000 cycles rather than 5000 to fit CI, which can only make a
+       slow design fail, never pass.
      - Unit tests of the settled-peak measure. Bench rf_10dbm.
    * - 5
      - Limiter mismatch exceeds the clamp window and is never sampled.

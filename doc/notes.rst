@@ -21,6 +21,26 @@ RF decks that start from an operating point
    every RF deck sets an initial value on every pump and storage node, or
    starts from a discharged circuit.
 
+Trapezoidal integration in the RF decks
+   Seen: with trapezoidal steps the power-up showed 4.19 V across the last
+   multiplier PMOS 47 ns into the run, with the pump node at -4.19 V while
+   the carrier was still a fraction of a volt. Gear integration at the same
+   tolerance shows 2.5 V at most. Cause: trapezoidal ringing as the pump
+   diodes start to conduct. Fix: every RF deck uses gear, at 1.4 times the
+   CPU time.
+
+CPU time of the whole macro
+   Seen: a carrier cycle of the whole macro costs about 0.3 s of CPU with the
+   16 + 128 unit core (gear, reltol 1e-4, about 54 steps a cycle), and more
+   with 32 + 256 units. The power-up at tt took 20.5 minutes with the smaller
+   core, and passed 30 minutes with the larger core and the reworked
+   limiter while three other runs shared the machine. reltol 1e-3 ran 3.3 times
+   faster but moved the early rail by 8% and took it below 0 V. Fix: KLU,
+   a step set by the truncation error alone, a power-up that stops at
+   2.75 V, rf_0dbm with the Brokaw comparator and hysteresis stage as a
+   resistor, and a 60-minute limit on the long benches. CI still takes
+   longer than 30 minutes, listed as ci_time.
+
 Monitor
 -------
 
@@ -113,6 +133,26 @@ Overshoot on a slow feed from a discharged rail
    reaches about 5.8 V, because the gate cannot be lifted past about 1.1 V.
    The multiplier's own source impedance bounds the real case, which the
    rf_10dbm bench shows.
+
+Clamp not held at carrier speed
+   Seen: in rf_0dbm at tt, started at 2.70 V, the rail rose to 3.43 V at
+   0 dBm before the shunt took the current, then swung between 3.15 and
+   3.30 V. At +10 dBm in the notch bench it reached 3.44 V, and 3.63 V after
+   the notch. The same limiter clamps at 2.94 to 2.97 V when fed by a current
+   that moves over hundreds of microseconds (bench clamp). Cause: the
+   compensated driver output slews at 2 to 5 mV/us, and the slew path and
+   boost branch cannot lift the shunt gate past about 1.1 V, which at
+   0.6 V of gate leaves the shunt in weak inversion. Open: the fast path
+   needs enough gate drive to carry the multiplier's 0.3 mA on its own, so
+   that the integrator only trims the level. Listed against rail_0dbm,
+   rail_10dbm and the notch rows.
+
+RF decks that start above the clamp
+   Seen: rf_0dbm started at 2.95 V sank to 2.44 V and drifted on. Cause: the
+   operating point, with the rail held above the clamp, saturates the
+   limiter's integrator with the shunt fully on, and it takes about 0.1 ms to
+   come back. Fix: the RF decks start at 2.70 V, below the clamp, and charge
+   into it as at the end of a power-up.
 
 Ideal source inside the limiter
    Seen: the first cut carried a 0 V source at the shunt gate to break the

@@ -30,6 +30,15 @@ untrimmed.
 
 ## Results
 
+The macro is a first cut on transistors, simulated from the schematic. It
+powers up from the antenna at 0 dBm and releases reset once, its threshold,
+hysteresis, start-up, quiescent current and the limiter's loop stability meet
+their rows, and the clamp holds on slow feeds. The limiter does not yet hold
+the clamp at carrier speed, so the RF rows on the rail are pending. Every
+figure not met, and every part of the specification not built yet, is listed
+in signoff/pending with its reason. The design review is in
+doc/design_review.rst and each design failure met so far in doc/notes.rst.
+
 The table is written by `make results` (tools/results.py) from the sign-off
 run named below it, and every figure in it comes from the schematic.
 
