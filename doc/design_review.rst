@@ -34,7 +34,7 @@ First review
        1.2 V design drifts by tens of mV over temperature and the cascode taps
        over-stress the npn devices.
      - serious
-     - G was set for zero TC on the kit's card (V_B 1.040 V from -40 to 105 C),
+     - G was set for zero TC on the kit's card (V_B 1.041 to 1.046 V at the three corners),
        and every tap of the divider follows from that V_B.
      - Bench brokaw_trip, rows threshold_fall at three corners and every vce
        row.
@@ -90,8 +90,9 @@ First review
      - Each RF bench runs only the cycles of the plan's table and starts near
        its answer where the row allows, rf_0dbm carries the Brokaw comparator
        and hysteresis stage as a resistor, and RF benches are listed first.
-       A carrier cycle of the whole macro still costs about 0.4 s, so CI
-       takes longer than 30 minutes.
+       The sign-off starts runs in the order of the rows, though, so the
+       power-up starts after the threshold set. A carrier cycle of the whole
+       macro still costs about 0.4 s, so CI takes longer than 30 minutes.
      - CPU times and CI wall time in the README. Open, listed as ci_time.
    * - 9
      - A 1 + 8 limiter pair spreads the clamp by 0.28 V at 3 sigma.
@@ -158,5 +159,6 @@ Second review
      - The permitted external capacitance on VRAIL is 0 to 1 nF, and the loop
        is run across it at both feed currents. The first cut gave 32 degrees
        at 10 uA with 1 nF. A larger compensation capacitor and resistor
-       brought the zero below the crossover.
+       brought the zero below the crossover, and the row is met at all three
+       corners (49.3 degrees at worst, ff_hot, 10 uA, 1 nF).
      - Row limiter_pm_cext.

@@ -79,6 +79,14 @@ Threshold read low and hysteresis read high
    10 ohm source and 0.2 mV/us through each threshold. The delay error is
    now 2.7 mV at tt.
 
+Stalled threshold run
+   Seen: in the first whole sign-off with the 32 + 256 unit core, one of the
+   120 threshold runs (ff_hot, sample 1) stopped with "timestep too small"
+   in a Brokaw npn at the falling flip. Fix: the largest step went from 1 us
+   to 0.5 us, which runs that sample through. A gmin of 1e-11 or a 1e12 ohm
+   shunt on every node also ran it, but moved the threshold by 2 to 5 mV, so
+   neither was kept.
+
 Threshold spread at ff_hot with N = 16
    Seen: the 40-run set at ff_hot gave a mean of 1.987 V and a sigma of
    23.5 mV, so mean minus 3 sigma was 1.917 V, 3 mV under the window. The

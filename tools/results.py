@@ -61,6 +61,11 @@ def span(numbers):
 def results_table():
     report = json.loads((RUN / "report.json").read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    stretch = {}
+    for note in report["checks"]["spec"]["notes"]:
+        match = re.match(r"stretch row (\S+), (met|missed|not measured)", note)
+        if match:
+            stretch[match.group(1)] = match.group(2)
     figures = values()
     reasons = pending()
     lines = ["| Row | Limit | Typical (tt) | All corners | Netlist | State |",
@@ -68,7 +73,7 @@ def results_table():
     for row, locked in rows():
         name = row["name"]
         records = figures.get(name, [])
-        typical = [float(r["value"]) for r in records if r["where"] == "tt" or r["where"].startswith("tt_")]
+        typical = [float(r["value"]) for r in records if re.match(r"tt\b", r["where"])]
         every = [float(r["value"]) for r in records]
         netlist = ", ".join(sorted({r["netlist"] for r in records})) or "none"
         item = items.get(name)
@@ -81,14 +86,14 @@ def results_table():
         else:
             state = "not run"
         if row.get("stretch"):
-            state = "stretch, " + state
+            state = "stretch, " + stretch.get(name, "not run")
         label = name if locked else f"{name} (project)"
         lines.append(f"| {label} | {limit(row)} | {span(typical)} | {span(every)} | {netlist} | {state} |")
     return "\n".join(lines)
 
 
 def cpu_table():
-    lines = ["| Bench | Runs at tt | ngspice analysis time at tt (s) |", "|---|---|---|"]
+    lines = ["| Bench | Runs at tt | ngspice analysis time at tt, each run (s) |", "|---|---|---|"]
     spec = RUN / "spec"
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         times = []
