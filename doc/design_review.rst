@@ -6,7 +6,10 @@ calculation only. Each finding below is entered with its failing case, its
 severity, what was done about it, and the run of this project that covers it.
 Run names are benches of the sign-off configuration (``signoff run
 signoff/mahpor.toml``) unless a make target or test is named. The state given
-is that of the schematic first cut.
+is that of the schematic first cut. Figures quoted here are from the schematic,
+from CI's sign-off run of commit 773f797 where a row is named, and otherwise
+from runs of the named bench while the block was built, as listed in the
+design notes.
 
 First review
 ------------

@@ -1,8 +1,13 @@
 Design notes
 ============
 
-Each failure met while building the first cut, with its cause and fix. Figures
-are from the schematic at the typical corner unless a corner is named.
+Each failure met while building the first cut, with its cause and fix. Every
+figure is from the schematic, at tt unless a corner is named. Where CI is
+named, the figure is from CI's sign-off run of commit 773f797. Every other
+figure is from a run of the named bench while the block was built
+(``signoff sim signoff/mahpor.toml BENCH --corner CORNER``), several of them in
+scratch copies of the tree that was current then, so they are not all
+reproducible from the tree as it stands.
 
 Multiplier
 ----------
