@@ -2,8 +2,10 @@ threshold
 .include ../spice/mahpor.sp
 
 * First-order gear and 10 pA of absolute tolerance: with trap or second-order gear
-* about one run in ten stalled in the npn models at the Schmitt flip.
-.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1
+* about one run in ten stalled in the npn models at the Schmitt flip. 1e-15 S from
+* every node to ground: without it, 3 of 40 runs at tt stalled at a flip on a
+* singular matrix in a divider resistor's inner node.
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1 klu rshunt=1e15
 
 * RAIL
 * Starts discharged with uic, because the whole macro's operating point often fails.
@@ -26,8 +28,8 @@ shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail) v(nrst)
 
-* Steps of 0.5 us at most, so that no step jumps across a flip. With 1 us, one
-* run in 120 (ff_hot, sample 1) stalled in a Brokaw npn at the falling flip.
+* Steps of 0.5 us at most, so that no step jumps across a flip. With 2 us, 7 of
+* 40 runs at ff_hot stalled in a Brokaw npn at a flip.
 tran 0.1u 1948u 0 0.5u uic
 rusage time
 

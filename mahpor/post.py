@@ -74,7 +74,12 @@ def main(argv=None):
     try:
         waves = rawfile.read(os.path.join(arguments.dir, "stress.raw"))
         lines = stress_figures(arguments.dir, waves)
-        lines += bench_figures(arguments.kind, arguments, waves)
+        try:
+            lines += bench_figures(arguments.kind, arguments, waves)
+        except waveform.NotSettled as error:
+            # The device stress is still a figure of the whole run; the bench's
+            # own figure is left out, so its row fails as not measured.
+            lines.append(f"no {arguments.kind} figure: {error}")
     except (OSError, rawfile.RawError, stress.StressError, waveform.WaveformError) as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
