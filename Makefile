@@ -1,5 +1,5 @@
 PYTHON ?= python3
-CONFIG = signoff/mahpor.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: check test signoff pending tune results
 
@@ -8,11 +8,17 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests
 
-# SIGNOFF OPEN (all misses pending) exits 0; FAIL and ERROR stop the build
+# Every configuration runs whole. SIGNOFF OPEN (all misses pending) exits 0;
+# FAIL and ERROR stop the build.
 signoff:
 	mkdir -p build
-	signoff run $(CONFIG) | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff did not pass or stay open" >&2; exit 1; }
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run $$config"; \
+	    signoff run $$config | tee build/signoff-$$name.log; \
+	    tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' \
+	        || { echo "$$config did not pass or stay open" >&2; exit 1; }; \
+	done
 
 pending:
 	@echo "Pending (signoff/pending):"

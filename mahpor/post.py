@@ -43,6 +43,13 @@ def bench_figures(kind, arguments, waves):
     if kind in ("ramp", "powerup"):
         nrst = _signal(waves, NRST)
         lines = [f"releases = {waveform.releases(time, rail, nrst)}"]
+        if kind == "powerup":
+            try:
+                value, slope = waveform.settled_rail(time, rail)
+                lines += [f"rail_settled_v = {value:.4f}",
+                          f"drift over the last microsecond {slope * 1e-3:.3f} mV/us"]
+            except waveform.NotSettled as error:
+                lines.append(f"no settled rail: {error}")
         if kind == "ramp":
             ratio = waveform.reset_ratio_max(time, rail, nrst)
             start = waveform.start_voltage(time, rail, _signal(waves, arguments.bias))

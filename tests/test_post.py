@@ -68,3 +68,28 @@ def test_drifting_rail_keeps_stress_figures(tmp_path, capsys):
     lines = _figures(capsys)
     assert "rail_v" not in lines
     assert float(lines["hv_max_v"]) > 2.9
+
+
+def _powerup_folder(tmp_path, final_slope_v_per_us):
+    time = np.arange(0, 3.2e-6, 1 / 915e6 / 32)
+    rail = np.minimum(1.5e6 * time, 2.9) + final_slope_v_per_us * 1e6 * np.maximum(time - 1.94e-6, 0)
+    nrst = np.where(rail > 2.08, rail, 0.0)
+    names = ["time", "v(vrail)", "v(nrst)", "v(gate)", "v(mid)", "v(coll)", "v(coll2)", "v(emit)", "v(base)"]
+    columns = [time, rail, nrst, rail / 2, rail / 2, rail * 0.4, rail * 0.3, rail * 0.1, rail * 0.2]
+    write_raw(tmp_path / "stress.raw", names, np.column_stack(columns))
+    shutil.copy(CASES / "listing_small.lst", tmp_path / "devices.lst")
+    return tmp_path
+
+
+def test_powerup_settled_at_clamp(tmp_path, capsys):
+    assert post.main(["powerup", "--dir", str(_powerup_folder(tmp_path, 0.0))]) == 0
+    lines = _figures(capsys)
+    assert lines["releases"] == "1"
+    assert abs(float(lines["rail_settled_v"]) - 2.9) < 1e-3
+
+
+def test_powerup_still_rising_keeps_releases(tmp_path, capsys):
+    assert post.main(["powerup", "--dir", str(_powerup_folder(tmp_path, 0.05))]) == 0
+    lines = _figures(capsys)
+    assert lines["releases"] == "1"
+    assert "rail_settled_v" not in lines

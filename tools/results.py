@@ -93,16 +93,35 @@ def results_table():
 
 
 def cpu_table():
-    lines = ["| Bench | Runs at tt | ngspice analysis time at tt, each run (s) |", "|---|---|---|"]
+    """Runs and summed ngspice analysis time of each bench at each corner."""
+    corners = ("tt", "ss_cold", "ff_hot")
+    lines = ["| Bench | " + " | ".join(f"{corner}: runs, CPU (s)" for corner in corners)
+             + " | All corners (s) |", "|---|" + "---|" * (len(corners) + 1)]
+    total, silent = 0.0, []
     spec = RUN / "spec"
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        times = []
-        for log in sorted(bench.glob("tt*/run.log")):
-            match = ANALYSIS.search(log.read_text(errors="replace"))
-            if match:
-                times.append(float(match.group(1)))
-        if times:
-            lines.append(f"| {bench.name} | {len(times)} | {span(times)} |")
+        cells, bench_total = [], 0.0
+        for corner in corners:
+            runs, seconds = 0, 0.0
+            for log in sorted(bench.glob(f"{corner}*/run.log")):
+                if not re.match(rf"{corner}(_|$)", log.parent.name):
+                    continue
+                runs += 1
+                found = ANALYSIS.findall(log.read_text(errors="replace"))
+                if found:
+                    # ngspice's figure is cumulative over the run's analyses
+                    seconds += float(found[-1])
+                else:
+                    silent.append(log.parent.name)
+            cells.append(f"{runs}, {seconds:.0f}" if runs else "none")
+            bench_total += seconds
+        total += bench_total
+        lines.append(f"| {bench.name} | " + " | ".join(cells) + f" | {bench_total:.0f} |")
+    lines.append(f"| all benches | | | | {total:.0f} |")
+    if silent:
+        lines.append("")
+        lines.append(f"Runs that printed no analysis time: {len(silent)} "
+                     f"({', '.join(sorted(set(silent))[:8])}).")
     return "\n".join(lines)
 
 
