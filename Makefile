@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending tune results
+.PHONY: check test signoff pending tune results crossings
 
 check: test signoff pending
 
@@ -29,3 +29,7 @@ tune:
 
 results:
 	$(PYTHON) tools/results.py
+
+# outside CI: each block's shortest bench at the crossing corners
+crossings:
+	$(PYTHON) tools/crossings.py
