@@ -4,17 +4,17 @@ threshold
 * Second-order gear with 10 pA of absolute tolerance, and 1e-15 S from every node
 * to ground. First-order gear without the shunt stalled at a flip in 8 of 40 runs
 * at ss_cold, on a singular matrix in an idle multiplier PNP or a divider
-* resistor's inner node; second-order gear with it stalled in none of the runs
-* tried and takes a third less time.
+* resistor's inner node.
 .options method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1 klu rshunt=1e15
 
 * RAIL
 * Starts discharged with uic, because the whole macro's operating point often fails.
-* The rail settles in reset at 1.90 V, crosses each threshold at 0.2 mV/us and moves
-* between the windows at 10 mV/us. The comparator's delay reads 12 mV low at 2 mV/us
-* and under 4 mV at 0.2 mV/us. The source is stiff so that the crowbar current at the
-* flip does not dip the rail being measured.
-Vrail source 0 PWL(0 0 10u 1.90 30u 1.90 40u 2.00 940u 2.18 948u 2.10 1948u 1.90)
+* The rail rises slowly to 1.90 V and settles in reset there, crosses each threshold
+* at 0.2 mV/us and moves between the windows at 10 mV/us. The comparator's delay
+* reads 12 mV low at 2 mV/us and under 4 mV at 0.2 mV/us. A 10 us rise to 1.90 V
+* stalled 5 of 40 runs at ss_cold as the bias started. The source is stiff so that
+* the crowbar current at the flip does not dip the rail being measured.
+Vrail source 0 PWL(0 0 60u 1.90 80u 1.90 90u 2.005 890u 2.165 898u 2.085 1698u 1.925)
 Rsource source VRAIL 10
 
 * MACRO
@@ -31,14 +31,14 @@ save $stress_saves v(vrail) v(nrst)
 
 * Steps of 0.5 us at most, so that no step jumps across a flip. With 2 us, 7 of
 * 40 runs at ff_hot stalled in a Brokaw npn at a flip.
-tran 0.1u 1948u 0 0.5u uic
+tran 0.1u 1698u 0 0.5u uic
 rusage time
 
 * CROSSINGS
 * Each crossing must fall inside its own slow window, or the measure fails the run
 let half = v(nrst) - 0.5*v(vrail)
-meas tran t_release when half=0 rise=1 from=40u to=940u
-meas tran t_reset when half=0 fall=1 from=948u to=1948u
+meas tran t_release when half=0 rise=1 from=90u to=890u
+meas tran t_reset when half=0 fall=1 from=898u to=1698u
 meas tran rise_x find v(vrail) at=t_release
 meas tran fall_x find v(vrail) at=t_reset
 let fall_v = fall_x
