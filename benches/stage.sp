@@ -6,6 +6,9 @@ stage diode leakage
 * forward drop.
 
 * STAGE
+* Each anode junction is the kit's pnpMPA (ad = pd = 0 on the PSP device), so
+* substrate_ratio is the vertical PNP's share of the forward current. The
+* multiplier itself does not carry the PNP yet.
 XCP P ANTP cap_cmim w=26u l=26u
 XCN N ANTN cap_cmim w=26u l=26u
 XCS HIGH 0 cap_cmim w=26u l=26u

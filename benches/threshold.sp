@@ -1,11 +1,9 @@
 threshold
 .include ../spice/mahpor.sp
 
-* Second-order gear with 10 pA of absolute tolerance, and 1e-15 S from every node
-* to ground. First-order gear without the shunt stalled at a flip in 8 of 40 runs
-* at ss_cold, on a singular matrix in an idle multiplier PNP or a divider
-* resistor's inner node.
-.options method=gear maxord=2 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1 klu rshunt=1e15
+* First-order gear and 10 pA of absolute tolerance: with trap or second-order gear
+* about one run in ten stalled in the npn models at the Schmitt flip.
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1
 
 * RAIL
 * Starts discharged with uic, because the whole macro's operating point often fails.
