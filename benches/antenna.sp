@@ -1,10 +1,8 @@
 .subckt antenna ANTP ANTN pav=1m lser=200n trise=0 tnotch=1 lnotch=0 tedge=5n
 
-* Differential source of 400 ohm at 915 MHz, floating like a tag's dipole:
-* one source across the pair, 200 ohm a side, and only 1 Gohm to ground so
-* that DC is defined. The open-circuit peak is sqrt(8 * 400 * pav). The
-* envelope ramps over trise and drops to zero for lnotch from tnotch, with
-* tedge edges.
+* Differential source of 400 ohm at 915 MHz, split 200 ohm a side around
+* ground. The open-circuit peak is sqrt(8 * 400 * pav). The envelope ramps
+* over trise and drops to zero for lnotch from tnotch, with tedge edges.
 .param fcarrier=915e6
 .param vopen={sqrt(8*400*pav)}
 .param rloss={2*3.141592654*fcarrier*lser/30}
@@ -12,8 +10,8 @@
 .param tgap={max(lnotch,1p)}
 
 * SOURCE
-BANT SP SN V={vopen*min(1,time/tramp)*(1-max(0,min(1,(time-tnotch)/tedge))*(lnotch>0)+max(0,min(1,(time-tnotch-tgap)/tedge))*(lnotch>0))*sin(2*3.141592654*fcarrier*time)}
-RFLOAT SN 0 1G
+BP SP 0 V={0.5*vopen*min(1,time/tramp)*(1-max(0,min(1,(time-tnotch)/tedge))*(lnotch>0)+max(0,min(1,(time-tnotch-tgap)/tedge))*(lnotch>0))*sin(2*3.141592654*fcarrier*time)}
+BN SN 0 V={-0.5*vopen*min(1,time/tramp)*(1-max(0,min(1,(time-tnotch)/tedge))*(lnotch>0)+max(0,min(1,(time-tnotch-tgap)/tedge))*(lnotch>0))*sin(2*3.141592654*fcarrier*time)}
 RSP SP AP 200
 RSN SN AN 200
 

@@ -10,11 +10,12 @@ RHOLDF RAILF HOLDF 10
 VHOLDF HOLDF 0 2.4
 
 * HALF-WAVE
-* The half-wave multiplier returns to one antenna pin, which is its ground.
-XANTH ANTHP 0 antenna pav=1m lser={lhalf}
-XHALF ANTHP RAILH 0 halfwave_multiplier
+* The half-wave multiplier returns to one antenna pin, so its rail is held
+* from that pin.
+XANTH ANTHP ANTHN antenna pav=1m lser={lhalf}
+XHALF ANTHP RAILH ANTHN halfwave_multiplier
 RHOLDH RAILH HOLDH 10
-VHOLDH HOLDH 0 2.4
+VHOLDH HOLDH ANTHN 2.4
 
 * Stage nodes start on a straight ramp to the held rail. Both multipliers
 * settle within 200 carrier cycles, and the last 20 are averaged.

@@ -43,13 +43,6 @@ def bench_figures(kind, arguments, waves):
     if kind in ("ramp", "powerup"):
         nrst = _signal(waves, NRST)
         lines = [f"releases = {waveform.releases(time, rail, nrst)}"]
-        if kind == "powerup":
-            try:
-                value, slope = waveform.settled_rail(time, rail)
-                lines += [f"rail_settled_v = {value:.4f}",
-                          f"drift over the last microsecond {slope * 1e-3:.3f} mV/us"]
-            except waveform.NotSettled as error:
-                lines.append(f"no settled rail: {error}")
         if kind == "ramp":
             ratio = waveform.reset_ratio_max(time, rail, nrst)
             start = waveform.start_voltage(time, rail, _signal(waves, arguments.bias))
@@ -81,12 +74,7 @@ def main(argv=None):
     try:
         waves = rawfile.read(os.path.join(arguments.dir, "stress.raw"))
         lines = stress_figures(arguments.dir, waves)
-        try:
-            lines += bench_figures(arguments.kind, arguments, waves)
-        except waveform.NotSettled as error:
-            # The device stress is still a figure of the whole run; the bench's
-            # own figure is left out, so its row fails as not measured.
-            lines.append(f"no {arguments.kind} figure: {error}")
+        lines += bench_figures(arguments.kind, arguments, waves)
     except (OSError, rawfile.RawError, stress.StressError, waveform.WaveformError) as error:
         print(f"post: {error}", file=sys.stderr)
         return 1

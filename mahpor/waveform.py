@@ -13,10 +13,6 @@ class WaveformError(ValueError):
     pass
 
 
-class NotSettled(WaveformError):
-    """A well-formed run whose rail had not settled by its end."""
-
-
 def _check(time, *signals):
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 2:
@@ -172,7 +168,7 @@ def settled_rail(time, rail, window=1e-6, max_drift=2e3):
         raise WaveformError("the run is shorter than the drift window")
     slope = drift(middles, averages, window)
     if abs(slope) >= max_drift:
-        raise NotSettled(
+        raise WaveformError(
             f"the rail still drifts at {slope * 1e-6 * 1e3:.2f} mV/us")
     keep = middles >= middles[-1] - window
     return float(np.mean(averages[keep])), slope
@@ -184,11 +180,11 @@ def settled_peak(time, rail, window=1e-6, max_drift=2e3):
     time, (rail,) = _check(time, rail)
     peak_index = int(np.argmax(rail))
     if time[peak_index] > time[-1] - window:
-        raise NotSettled("the rail peaks within the last drift window")
+        raise WaveformError("the rail peaks within the last drift window")
     middles, averages = cycle_average(time, rail)
     slope = drift(middles, averages, window)
     if abs(slope) >= max_drift:
-        raise NotSettled(
+        raise WaveformError(
             f"the rail still drifts at {slope * 1e-6 * 1e3:.2f} mV/us")
     return float(rail[peak_index]), slope
 
