@@ -179,3 +179,54 @@ Self-heating of the npn13G2 devices
    instance (selft=0). The whole limiter draws under 1 uA at 2.4 V and the
    Brokaw core about 1.2 uA, so each unit carries well under a microamp and
    the heating left out is a few millikelvin.
+
+Changes tried and taken back
+----------------------------
+
+These were built and run in scratch copies of the tree (``signoff sim
+signoff/mahpor.toml BENCH --corner CORNER``, schematic unless named) and are
+not in the tree. Each is kept here with what it showed.
+
+Q2 as 32 units of eight emitters
+   Seen: the kit draws one Is mismatch per npn13G2 instance whatever its Nx,
+   so Q2 as 32 units of Nx = 8 costs about 28% more threshold sigma than 256
+   single units, and it cut a 50-cycle carrier run of the whole macro by
+   about 30%. Five ff_hot samples gave a sigma near 24 mV. The 10 us ramp
+   then released three times at ss_cold (and twice or three times at tt with
+   the balance capacitor at 11.7 to 15 um), and the threshold bench stalled
+   with "timestep too small" in a Brokaw npn in 3 to 10 of 40 runs at ss_cold
+   and ff_hot, at the flips and as the bias started, over every solver
+   setting tried (first or second order gear, 0.5 or 2 us steps, KLU, a
+   1e-15 S shunt on every node, a 60 us start). The balance capacitor XCC1
+   pulls two ways there: 6 to 8 um gave one release at every corner but
+   asserted reset late on a 0.25 V/us fall, and 15 um did the reverse. Taken
+   back to 256 single units. Open under ci_time.
+
+Vertical PNP in every multiplier diode
+   Seen: with the kit's pnpMPA on each anode (and the PSP drain junction
+   set to zero, so it is not counted twice) bench stage gives 2.7% (tt) and
+   27.8% (ff_hot) of the forward current at 0.8 V in the substrate, and
+   halfwave gives 58.6 uA (tt) and 54.8 uA (ff_hot) into the 2.4 V rail
+   against 71.4 and 75.5 uA without it. In the threshold bench the idle
+   multiplier's pump and storage nodes are held only by junctions, which
+   carry almost nothing at -40 C, and the PNP's inner nodes made the solver
+   report singular matrices and stall at ss_cold. Taken back in the
+   multiplier; bench stage keeps it. Open under substrate_pnp.
+
+Floating antenna
+   Seen: the antenna fixture drives ANTP and ANTN from two sources split
+   around ground. One source across the pair with 1 Gohm to ground gave
+   58.586 uA against 58.583 uA into the held 2.4 V rail (halfwave, tt, with
+   the PNP above), so the centre tap makes no difference and stays.
+
+Drawn core in the simulations
+   Seen: Magic's extraction of a drawn Brokaw and divider carried every
+   npn13G2 without selft=0, so self-heating came back and the threshold bench
+   stalled at ss_cold; 48 dummies of the npn ring, each with all terminals on
+   VSS; and every resistor body as a net of its own, held only by a 1e15 ohm
+   resistor and about 8 fF to VSS (155 in the Brokaw, 204 in the divider).
+   With that netlist the threshold bench ran about 2.3 times slower, and
+   limiter_loop 14 times. Setting selft=0 and leaving out the shorted dummies
+   still stalled 5 of 40 threshold runs at ss_cold. Open under core: the
+   resistor bodies' capacitance has to reach the resistor terminals before
+   the extracted core can stand in the 40-run sets.
