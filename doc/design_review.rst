@@ -165,3 +165,100 @@ Second review
        brought the zero below the crossover, and the row is met at all three
        corners (49.3 degrees at worst, ff_hot, 10 uA, 1 nF).
      - Row limiter_pm_cext.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed again, by reading and by runs outside the
+project. The findings stand as listed below. None is fixed in the tree yet;
+each is entered in signoff/pending under the key named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R2-1
+     - The limiter does not hold the clamp at carrier speed: fed by the
+       multiplier's Norton equivalent (about 326 uA at +10 dBm, 86 uA at
+       0 dBm, 180 kohm) the rail peaks at 3.68 to 3.84 V at +10 dBm.
+     - fatal
+     - A fast proportional gate drive referenced to the rail, with the
+       comparator's integrator setting its knee inside a bounded range. Not
+       in the tree. The 3.5 mA step of the first cut is about ten times what
+       the multiplier can push at +10 dBm, so limiter benches on the Norton
+       equivalent replace it, and 3.5 mA stays the DC clamp's rating
+       (clamp_released).
+     - Pending: rail_0dbm, rail_10dbm, their vce and hv rows, the notch
+       rows, clamp_released; listed as limiter_norton.
+   * - R2-2
+     - Reset hangs at the rising threshold on a weak feed (5.5 V through
+       220 kohm, 240 kohm load): the rail stops at 2.088 V (tt).
+     - serious
+     - The hysteresis stage's current at the flip must stay far below what a
+       weak feed leaves over. Not in the tree.
+     - Listed as weak_feed.
+   * - R2-3
+     - powerup stops at 2.75 V, so hv_powerup reads its stop value.
+     - serious
+     - Run until the rail has settled at the clamp, which needs R2-1 first.
+     - Listed as powerup_settled.
+   * - R2-4
+     - The multiplier's vertical PNP is not modelled.
+     - serious
+     - Bench stage carries the kit's pnpMPA on the anode and prints the
+       substrate share of the forward current (2.7% at tt, 27.8% at
+       ff_hot). In the multiplier it stalled the threshold bench (design
+       notes), so it is not there yet.
+     - Row diode_leak (bench stage); listed as substrate_pnp.
+   * - R2-5
+     - Reset asserts late on a falling rail: at 0.25 V/us at 1.26 V
+       (ss_cold).
+     - serious
+     - Falling-rail benches with rows at every corner. Not in the tree.
+     - Listed as fall.
+   * - R2-6
+     - CI does not fit its budget: about 17,000 CPU-seconds.
+     - serious
+     - The budget is 11,000 CPU-seconds. Q2 built from eight-emitter units was
+       tried and taken back (design notes).
+     - CPU table in the README; listed as ci_time.
+   * - R2-7
+     - NRST floats after a partial discharge: 0.43 of the rail at 1.0 V
+       (ss_cold) on the way back up.
+     - serious
+     - A re-power bench with the reset rows. Not in the tree.
+     - Listed as repower.
+   * - small
+     - reset_ratio_max ignores up to 50 mV of rail before the release.
+     - minor
+     - Not changed yet.
+     - Unit tests of mahpor/waveform.py.
+   * - small
+     - The post drops vce and hv figures already computed when the rail has
+       not settled.
+     - minor
+     - Not changed yet, because the RF rows' figures would change with it.
+     - Rows vce_rf_0dbm and vce_rf_10dbm (pending).
+   * - small
+     - benches/tune.inc was tuned at an unclamped rail near 7.3 V.
+     - minor
+     - A tune for the most current into a rail held at 2.4 V gives 168 nH.
+       Not taken yet.
+     - Listed as tune_operating_point.
+   * - small
+     - The antenna source is centre-tapped to VSS.
+     - minor
+     - A floating source made no difference (58.586 against 58.583 uA into
+       the held rail, halfwave, tt), so the fixture stays.
+     - Design notes, floating antenna.
+   * - small
+     - divider.sp XC2 is matched to 425 kohm, but the segment is 325 kohm with
+       reset asserted; limiter_loop's operating-point checks are one-sided.
+     - minor
+     - Not changed yet.
+     - Listed under limiter_norton and trim.
