@@ -10,7 +10,7 @@ XANT ANTP ANTN antenna pav=1m lser={lser}
 * The multiplier, rail capacitor, divider and limiter are the product's. The
 * Brokaw comparator and hysteresis stage stand as RMONITOR, which draws their
 * 1.71 uA at 2.4 V (a run of the two blocks with the rail held, tt), because
-* the whole macro costs 0.3 s a carrier cycle. HYSG is low, as it is once
+* the whole macro costs about 0.4 s a carrier cycle. HYSG is low, as it is once
 * reset has released.
 xmult ANTP ANTN VRAIL 0 multiplier
 xcap VRAIL 0 railcap

@@ -33,8 +33,8 @@ untrimmed.
 The macro is a first cut on transistors, simulated from the schematic. It
 powers up from the antenna at 0 dBm and releases reset once, its threshold,
 hysteresis, start-up, quiescent current and the limiter's loop stability meet
-their rows, and the clamp holds on slow feeds. The limiter does not yet hold
-the clamp at carrier speed, so the RF rows on the rail are pending. Every
+their rows. The limiter does not yet hold the clamp at carrier speed, nor
+within its window at 3.5 mA when slow and cold, so the RF rows on the rail are pending. Every
 figure not met, and every part of the specification not built yet, is listed
 in signoff/pending with its reason. The design review is in
 doc/design_review.rst and each design failure met so far in doc/notes.rst.
