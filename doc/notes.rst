@@ -230,3 +230,10 @@ Drawn core in the simulations
    still stalled 5 of 40 threshold runs at ss_cold. Open under core: the
    resistor bodies' capacitance has to reach the resistor terminals before
    the extracted core can stand in the 40-run sets.
+
+Crossing runs
+   doc/crossings.md was written by ``make crossings`` on the circuits of
+   commit 2d29a14 (stage, brokaw_trip, limiter_loop, ramp_fast and the
+   threshold bench without mismatch at ss and 105 C, ff and -40 C, and each
+   transistor corner against the other passive corner). Every row of those
+   benches was met there, so no block needed mending.
