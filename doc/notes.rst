@@ -231,6 +231,9 @@ Drawn core in the simulations
    resistor bodies' capacitance has to reach the resistor terminals before
    the extracted core can stand in the 40-run sets.
 
+Corners
+-------
+
 Crossing runs
    doc/crossings.md was written by ``make crossings`` on the circuits of
    commit 2d29a14 (stage, brokaw_trip, limiter_loop, ramp_fast and the
