@@ -178,8 +178,8 @@ plan's budgets, powerup (8 min), rf_10dbm and notch (5 min each) take three
 to five times as long, because a carrier cycle of the whole macro with the
 32 + 256 unit core costs about 0.4 s. rf_0dbm, which carries the Brokaw
 comparator and hysteresis stage as a resistor, and the threshold runs are
-near their budgets. The sign-off starts runs in the order of the rows, so
-the power-up starts after the threshold set.
+near their budgets. The sign-off starts runs in the order of the rows, and
+the long whole-macro rows now stand first, so the power-up starts first.
 
 <!-- CPU start -->
 | Bench | Runs at tt | ngspice analysis time at tt, each run (s) |
