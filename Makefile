@@ -12,6 +12,7 @@ test:
 # FAIL and ERROR stop the build.
 signoff:
 	mkdir -p build
+	@[ -n "$(CONFIGS)" ] || { echo "no signoff configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
 	    echo "signoff run $$config"; \
