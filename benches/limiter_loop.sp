@@ -21,7 +21,7 @@ Cext VRAIL 0 {cext}
 * The loop holds only these blocks, at trim code 000 as in the top. HYSG is
 * an input here: low as with reset released, then pulled to the rail for the
 * clamp with reset asserted, a state the whole macro reaches only in passing.
-xdiv VRAIL 0 CASM TAPM CASL TAPL HYSG 0 0 VRAIL divider
+xdiv VRAIL 0 CASM TAPM CASL TAPL HYSG 0 0 0 divider
 xcap VRAIL 0 railcap
 Rreset VRAIL HYSG 1T
 Rrelease HYSG 0 1k

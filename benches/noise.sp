@@ -19,7 +19,7 @@ Ehalf half 0 VRAIL 0 0.5
 * does not converge, and neither the limiter nor the multiplier is in the threshold's
 * path. HYSG is held low, so the hysteresis segment is in circuit as after a release.
 * Trim code 000.
-xdiv VRAIL 0 CASM TAPM CASL TAPL HYSG 0 0 VRAIL divider
+xdiv VRAIL 0 CASM TAPM CASL TAPL HYSG 0 0 0 divider
 xbrk VRAIL 0 TAPM CASM OUTP OUTN brokaw
 xhys VRAIL 0 OUTP OUTN hysgout NRST hysteresis
 Rhysg HYSG 0 10k

@@ -14,7 +14,7 @@ XANT ANTP ANTN antenna pav=1m lser={lser}
 * reset has released.
 xmult ANTP ANTN VRAIL 0 multiplier
 xcap VRAIL 0 railcap
-xdiv VRAIL 0 CASM TAPM CASL TAPL 0 0 0 VRAIL divider
+xdiv VRAIL 0 CASM TAPM CASL TAPL 0 0 0 0 divider
 xlim VRAIL 0 TAPL CASL limiter
 RMONITOR VRAIL 0 1.40Meg
 

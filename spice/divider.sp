@@ -1,7 +1,7 @@
 .subckt divider VRAIL VSS CASM TAPM CASL TAPL HYSG TRG0 TRG1 TRG2
 
 * BOTTOM LEG
-XR1 VSS n1 VSS rhigh w=1u l=8.35u ; 12.5 kohm unit, 200 in circuit make 2.5 Mohm
+XR1 VSS n1 VSS rhigh w=1u l=8.35u ; 12.5 kohm unit, 200 make 2.5 Mohm
 XR2 n1 n2 VSS rhigh w=1u l=8.35u
 XR3 n2 n3 VSS rhigh w=1u l=8.35u
 XR4 n3 n4 VSS rhigh w=1u l=8.35u
@@ -72,31 +72,25 @@ XR68 n67 n68 VSS rhigh w=1u l=8.35u
 XR69 n68 n69 VSS rhigh w=1u l=8.35u
 XR70 n69 TAPL VSS rhigh w=1u l=8.35u
 
-* TRIM BIT 2, SHORTED AT CODE 000
-XR71 TAPL n71 VSS rhigh w=1u l=8.35u ; four units, opened by code 1xx
+* HYSTERESIS SEGMENT
+XR71 TAPL n71 VSS rhigh w=1u l=8.35u ; eight units give 80 mV at the rail
 XR72 n71 n72 VSS rhigh w=1u l=8.35u
 XR73 n72 n73 VSS rhigh w=1u l=8.35u
-XR74 n73 trim2 VSS rhigh w=1u l=8.35u
+XR74 n73 n74 VSS rhigh w=1u l=8.35u
+XR75 n74 n75 VSS rhigh w=1u l=8.35u
+XR76 n75 n76 VSS rhigh w=1u l=8.35u
+XR77 n76 n77 VSS rhigh w=1u l=8.35u
+XR78 n77 hyst VSS rhigh w=1u l=8.35u
 
-* TRIM BIT 1
-XR75 trim2 n75 VSS rhigh w=1u l=8.35u ; two units, about 19 mV at the rail
-XR76 n75 trim1 VSS rhigh w=1u l=8.35u
-
-* TRIM BIT 0
-XR77 trim1 trim0 VSS rhigh w=1u l=8.35u ; one unit, about 9 mV at the rail
-
-* HYSTERESIS SEGMENT
-XR78 trim0 n78 VSS rhigh w=1u l=8.35u ; eight units give 80 mV at the rail
-XR79 n78 n79 VSS rhigh w=1u l=8.35u
+* UP TO THE TRIM TAPS
+XR79 hyst n79 VSS rhigh w=1u l=8.35u ; TAPM at 0.52 of the rail at code 000 after a release
 XR80 n79 n80 VSS rhigh w=1u l=8.35u
 XR81 n80 n81 VSS rhigh w=1u l=8.35u
 XR82 n81 n82 VSS rhigh w=1u l=8.35u
 XR83 n82 n83 VSS rhigh w=1u l=8.35u
 XR84 n83 n84 VSS rhigh w=1u l=8.35u
-XR85 n84 hyst VSS rhigh w=1u l=8.35u
-
-* UPPER PART OF THE SENSE LEG
-XR86 hyst n86 VSS rhigh w=1u l=8.35u ; 23 units put TAPM at 0.52 of the rail after a release
+XR85 n84 n85 VSS rhigh w=1u l=8.35u
+XR86 n85 n86 VSS rhigh w=1u l=8.35u
 XR87 n86 n87 VSS rhigh w=1u l=8.35u
 XR88 n87 n88 VSS rhigh w=1u l=8.35u
 XR89 n88 n89 VSS rhigh w=1u l=8.35u
@@ -112,16 +106,18 @@ XR98 n97 n98 VSS rhigh w=1u l=8.35u
 XR99 n98 n99 VSS rhigh w=1u l=8.35u
 XR100 n99 n100 VSS rhigh w=1u l=8.35u
 XR101 n100 n101 VSS rhigh w=1u l=8.35u
-XR102 n101 n102 VSS rhigh w=1u l=8.35u
+
+* TRIM TAPS
+XR102 n101 n102 VSS rhigh w=1u l=8.35u ; one unit apart, about 19 mV at the rail
 XR103 n102 n103 VSS rhigh w=1u l=8.35u
 XR104 n103 n104 VSS rhigh w=1u l=8.35u
 XR105 n104 n105 VSS rhigh w=1u l=8.35u
 XR106 n105 n106 VSS rhigh w=1u l=8.35u
 XR107 n106 n107 VSS rhigh w=1u l=8.35u
-XR108 n107 TAPM VSS rhigh w=1u l=8.35u
+XR108 n107 n108 VSS rhigh w=1u l=8.35u
 
 * TO CASL
-XR109 TAPM n109 VSS rhigh w=1u l=8.35u ; 42 units put CASL at 0.73 of the rail
+XR109 n108 n109 VSS rhigh w=1u l=8.35u ; CASL at 0.73 of the rail
 XR110 n109 n110 VSS rhigh w=1u l=8.35u
 XR111 n110 n111 VSS rhigh w=1u l=8.35u
 XR112 n111 n112 VSS rhigh w=1u l=8.35u
@@ -158,14 +154,14 @@ XR142 n141 n142 VSS rhigh w=1u l=8.35u
 XR143 n142 n143 VSS rhigh w=1u l=8.35u
 XR144 n143 n144 VSS rhigh w=1u l=8.35u
 XR145 n144 n145 VSS rhigh w=1u l=8.35u
-XR146 n145 n146 VSS rhigh w=1u l=8.35u
-XR147 n146 n147 VSS rhigh w=1u l=8.35u
-XR148 n147 n148 VSS rhigh w=1u l=8.35u
-XR149 n148 n149 VSS rhigh w=1u l=8.35u
-XR150 n149 CASL VSS rhigh w=1u l=8.35u
+XR146 n145 CASL VSS rhigh w=1u l=8.35u
 
 * TO CASM
-XR151 CASL n151 VSS rhigh w=1u l=8.35u ; 32 units put CASM at 0.89 of the rail
+XR147 CASL n147 VSS rhigh w=1u l=8.35u ; CASM at 0.89 of the rail
+XR148 n147 n148 VSS rhigh w=1u l=8.35u
+XR149 n148 n149 VSS rhigh w=1u l=8.35u
+XR150 n149 n150 VSS rhigh w=1u l=8.35u
+XR151 n150 n151 VSS rhigh w=1u l=8.35u
 XR152 n151 n152 VSS rhigh w=1u l=8.35u
 XR153 n152 n153 VSS rhigh w=1u l=8.35u
 XR154 n153 n154 VSS rhigh w=1u l=8.35u
@@ -192,14 +188,14 @@ XR174 n173 n174 VSS rhigh w=1u l=8.35u
 XR175 n174 n175 VSS rhigh w=1u l=8.35u
 XR176 n175 n176 VSS rhigh w=1u l=8.35u
 XR177 n176 n177 VSS rhigh w=1u l=8.35u
-XR178 n177 n178 VSS rhigh w=1u l=8.35u
-XR179 n178 n179 VSS rhigh w=1u l=8.35u
-XR180 n179 n180 VSS rhigh w=1u l=8.35u
-XR181 n180 n181 VSS rhigh w=1u l=8.35u
-XR182 n181 CASM VSS rhigh w=1u l=8.35u
+XR178 n177 CASM VSS rhigh w=1u l=8.35u
 
 * TO THE RAIL
-XR183 CASM n183 VSS rhigh w=1u l=8.35u ; 22 units, 200 in circuit at code 000
+XR179 CASM n179 VSS rhigh w=1u l=8.35u
+XR180 n179 n180 VSS rhigh w=1u l=8.35u
+XR181 n180 n181 VSS rhigh w=1u l=8.35u
+XR182 n181 n182 VSS rhigh w=1u l=8.35u
+XR183 n182 n183 VSS rhigh w=1u l=8.35u
 XR184 n183 n184 VSS rhigh w=1u l=8.35u
 XR185 n184 n185 VSS rhigh w=1u l=8.35u
 XR186 n185 n186 VSS rhigh w=1u l=8.35u
@@ -216,11 +212,7 @@ XR196 n195 n196 VSS rhigh w=1u l=8.35u
 XR197 n196 n197 VSS rhigh w=1u l=8.35u
 XR198 n197 n198 VSS rhigh w=1u l=8.35u
 XR199 n198 n199 VSS rhigh w=1u l=8.35u
-XR200 n199 n200 VSS rhigh w=1u l=8.35u
-XR201 n200 n201 VSS rhigh w=1u l=8.35u
-XR202 n201 n202 VSS rhigh w=1u l=8.35u
-XR203 n202 n203 VSS rhigh w=1u l=8.35u
-XR204 n203 VRAIL VSS rhigh w=1u l=8.35u
+XR200 n199 VRAIL VSS rhigh w=1u l=8.35u
 
 * DUMMIES
 XRD1 VSS VSS VSS rhigh w=1u l=8.35u ; two at each end, so the end units etch like the rest
@@ -228,17 +220,45 @@ XRD2 VSS VSS VSS rhigh w=1u l=8.35u
 XRD3 VRAIL VRAIL VSS rhigh w=1u l=8.35u
 XRD4 VRAIL VRAIL VSS rhigh w=1u l=8.35u
 
-* SWITCHES
-XMT2 TAPL TRG2 trim2 VSS sg13_hv_nmos w=10u l=0.5u ; about 1 kohm on, under a tenth of a unit
-XMT1 trim2 TRG1 trim1 VSS sg13_hv_nmos w=10u l=0.5u
-XMT0 trim1 TRG0 trim0 VSS sg13_hv_nmos w=10u l=0.5u
-XMH trim0 HYSG hyst VSS sg13_hv_nmos w=10u l=0.5u ; on while reset is asserted
+* HYSTERESIS SWITCH
+XMH TAPL HYSG hyst VSS sg13_hv_nmos w=10u l=0.5u ; on while reset is asserted, about 1 kohm
+
+* TRIM BIT COMPLEMENTS
+XMPI0 TRB0 TRG0 VRAIL VRAIL sg13_hv_pmos w=1u l=1u
+XMNI0 TRB0 TRG0 VSS VSS sg13_hv_nmos w=1u l=1u
+XMPI1 TRB1 TRG1 VRAIL VRAIL sg13_hv_pmos w=1u l=1u
+XMNI1 TRB1 TRG1 VSS VSS sg13_hv_nmos w=1u l=1u
+XMPI2 TRB2 TRG2 VRAIL VRAIL sg13_hv_pmos w=1u l=1u
+XMNI2 TRB2 TRG2 VSS VSS sg13_hv_nmos w=1u l=1u
+
+* TAP SELECTION
+* A tree of pass switches picks node 104 + 4 b2 - 2 b1 - b0 as TAPM, so a positive
+* code raises the threshold. Only the Brokaw's base current of a few nA flows through it.
+XMS0A sel0 TRB0 n104 VSS sg13_hv_nmos w=2u l=0.5u ; near 1 V of source, gate at the rail
+XMS0B sel0 TRG0 n103 VSS sg13_hv_nmos w=2u l=0.5u
+XMS1A sel1 TRB0 n102 VSS sg13_hv_nmos w=2u l=0.5u
+XMS1B sel1 TRG0 n101 VSS sg13_hv_nmos w=2u l=0.5u
+XMS2A sel2 TRB0 n108 VSS sg13_hv_nmos w=2u l=0.5u
+XMS2B sel2 TRG0 n107 VSS sg13_hv_nmos w=2u l=0.5u
+XMS3A sel3 TRB0 n106 VSS sg13_hv_nmos w=2u l=0.5u
+XMS3B sel3 TRG0 n105 VSS sg13_hv_nmos w=2u l=0.5u
+XMS4A sel4 TRB1 sel0 VSS sg13_hv_nmos w=2u l=0.5u
+XMS4B sel4 TRG1 sel1 VSS sg13_hv_nmos w=2u l=0.5u
+XMS5A sel5 TRB1 sel2 VSS sg13_hv_nmos w=2u l=0.5u
+XMS5B sel5 TRG1 sel3 VSS sg13_hv_nmos w=2u l=0.5u
+XMS6A TAPM TRB2 sel4 VSS sg13_hv_nmos w=2u l=0.5u
+XMS6B TAPM TRG2 sel5 VSS sg13_hv_nmos w=2u l=0.5u
 
 * LEG CAPACITORS
-* Each leg carries 1.2 us of RC so that the taps hold their ratio on 35 V/us edges.
+* Every segment between taps carries 1.2 us of RC, so that the taps hold their ratio
+* on fast edges. The hysteresis segment has its own, so the match holds in both reset states.
 XC1 TAPL VSS cap_cmim w=30u l=30u ; 1.37 pF across 875 kohm
-XC2 TAPM TAPL cap_cmim w=43u l=43u ; 2.82 pF across 425 kohm
-XC3 CASL TAPM cap_cmim w=39u l=39u ; 2.29 pF across 525 kohm
+XCH hyst TAPL cap_cmim w=89u l=89u ; 12 pF across 100 kohm
+XC2 n104 hyst cap_cmim w=49.6u l=49.6u ; 3.69 pF across 325 kohm
+XC3 CASL n104 cap_cmim w=39u l=39u ; 2.29 pF across 525 kohm
 XC4 CASM CASL cap_cmim w=44u l=44u ; 3.0 pF across 400 kohm
 XC5 VRAIL CASM cap_cmim w=54u l=54u ; 4.36 pF across 275 kohm
+
+* WELL LOAD
+XCW VRAIL VSS cparasitic c=4f ; n-well of the three PMOS to substrate
 .ends

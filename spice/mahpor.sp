@@ -5,8 +5,8 @@ xmult ANTP ANTN VRAIL VSS multiplier
 xcap VRAIL VSS railcap
 
 * MONITOR
-* trim code 000: bits 0 and 1 open, bit 2 shorted
-xdiv VRAIL VSS CASM TAPM CASL TAPL HYSG VSS VSS VRAIL divider
+* trim code 000
+xdiv VRAIL VSS CASM TAPM CASL TAPL HYSG VSS VSS VSS divider
 xbrk VRAIL VSS TAPM CASM OUTP OUTN brokaw
 xhys VRAIL VSS OUTP OUTN HYSG NRST hysteresis
 
