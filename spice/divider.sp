@@ -253,12 +253,10 @@ XMS6B TAPM TRG2 sel5 VSS sg13_hv_nmos w=2u l=0.5u
 * Every segment between taps carries 1.2 us of RC, so that the taps hold their ratio
 * on fast edges. The hysteresis segment has its own, so the match holds in both reset states.
 XC1 TAPL VSS cap_cmim w=30u l=30u ; 1.37 pF across 875 kohm
-XCH hyst TAPL cap_cmim w=89u l=89u ; 12 pF across 100 kohm
+XCH1 hyst TAPL cap_cmim w=63.2u l=63.2u ; two 6 pF plates make 12 pF across 100 kohm, each under the largest MIM area
+XCH2 hyst TAPL cap_cmim w=63.2u l=63.2u
 XC2 n104 hyst cap_cmim w=49.6u l=49.6u ; 3.69 pF across 325 kohm
 XC3 CASL n104 cap_cmim w=39u l=39u ; 2.29 pF across 525 kohm
 XC4 CASM CASL cap_cmim w=44u l=44u ; 3.0 pF across 400 kohm
 XC5 VRAIL CASM cap_cmim w=54u l=54u ; 4.36 pF across 275 kohm
-
-* WELL LOAD
-XCW VRAIL VSS cparasitic c=4f ; n-well of the three PMOS to substrate
 .ends
