@@ -77,6 +77,8 @@ class Channel:
         self.span = {}
 
     def y(self, net):
+        if net not in self.track:
+            self.track[net] = len(self.track)
         return self.bottom + 0.4 + self.pitch * self.track[net]
 
     @property
@@ -336,6 +338,226 @@ def divider(fault=""):
     return cell
 
 
+# RESISTOR ROW
+# Bars stand in one row at a 2 um pitch. Neighbours of one chain are strapped on
+# Metal1 at their heads; every other terminal that must leave goes to the track
+# of its net. bars: (column, cell, lower net, upper net) in chain order.
+def heads(bar):
+    shapes = sorted(pya.Region(layout.cell(bar).begin_shapes_rec(layer("Metal1"))).merged().each(),
+                    key=lambda shape: shape.bbox().bottom)
+    return [(shape.bbox().bottom / 1000, shape.bbox().top / 1000) for shape in (shapes[0], shapes[-1])]
+
+
+def resistor_row(cell, bars, channel, external):
+    parent = {}
+
+    def find(terminal):
+        while parent.setdefault(terminal, terminal) != terminal:
+            terminal = parent[terminal]
+        return terminal
+
+    side = {}
+    previous = None
+    terminals = []
+    for index, (column, bar, low, high) in enumerate(bars):
+        x = column * PITCH
+        place(cell, bar, x, 0)
+        (b1, b2), (t1, t2) = heads(bar)
+        box(cell, "Metal1", x + 0.02, b1, x + 0.98, b2)
+        box(cell, "Metal1", x + 0.02, t1, x + 0.98, t2)
+        ends = {"bottom": (b1, b2), "top": (t1, t2)}
+        side[index] = {low: "bottom", high: "top"}
+        if previous is not None:
+            p_column, p_bar, p_low, p_high = bars[previous]
+            shared = {p_low, p_high} & {low, high}
+            if abs(p_column - column) == 1 and p_bar == bar and shared:
+                net = shared.pop()
+                want = side[previous][net]
+                other = high if net == low else low
+                side[index] = {net: want, other: "bottom" if want == "top" else "top"}
+                y1, y2 = ends[want]
+                box(cell, "Metal1", min(p_column, column) * PITCH + 0.02, y1, max(p_column, column) * PITCH + 0.98, y2)
+                parent[find((previous, net))] = find((index, net))
+        for net in (low, high):
+            y1, y2 = ends[side[index][net]]
+            stub_x = x + (0.2 if side[index][net] == "top" else 0.8)
+            terminals.append((net, (index, net), stub_x, (y1 + y2) / 2))
+        previous = index
+    groups = {}
+    for net, terminal, x, y in terminals:
+        groups.setdefault(net, {}).setdefault(find(terminal), (x, y))
+    for net, parts in groups.items():
+        if len(parts) > 1 or net in external:
+            for x, y in parts.values():
+                channel.stub(net, x, y)
+
+
+def join_channels(risers, channels, net, near):
+    present = [channel for channel in channels if net in channel.span]
+    if len(present) < 2:
+        return
+    x = risers.free(near)
+    ys = [channel.y(net) for channel in present]
+    box(risers.cell, "Metal4", x - 0.15, min(ys) - 0.145, x + 0.15, max(ys) + 0.145)
+    for channel in present:
+        via(risers.cell, "Via3", x, channel.y(net))
+        channel.reach(net, x)
+
+
+# NPN UNITS WITH PADS
+# Emitter on the cell's Metal2, base strip below, collector strip above. Both
+# strips are lengthened past the emitter so their vias sit clear of it.
+def npn(cell, x, y, nx, below, above, base, collector, emitter):
+    unit = NPN[nx]
+    place(cell, unit, x, y)
+    width = 1.85 * (nx - 1)
+    box(cell, "Metal1", x - 1.7, y - 1.26, x - 0.9, y - 1.02)
+    below.stub(base, x - 1.35, y - 1.14)
+    box(cell, "Metal1", x + width + 0.9, y + 1.01, x + width + 1.7, y + 1.25)
+    above.stub(collector, x + width + 1.35, y + 1.13)
+    emitter_x = x + width / 2
+    track = above.y(emitter)
+    box(cell, "Metal2", emitter_x - 0.15, y, emitter_x + 0.15, track + 0.145)
+    via(cell, "Via2", emitter_x, track)
+    above.reach(emitter, emitter_x)
+
+
+NPN = {}
+
+
+# BROKAW
+# Q1 (32 single units) and Q2 (32 eight-emitter units) share one array. Every row
+# holds four of each in a pattern mirrored about the row's centre, alternate rows
+# swap the pattern, and a ring of dummies with every terminal on VSS closes it.
+def brokaw():
+    cell = layout.create_cell("brokaw")
+    NPN[1] = pcell("npn13G2", Nx=1)
+    NPN[8] = pcell("npn13G2", Nx=8)
+    risers = Risers(cell)
+    channels = []
+
+    # RESISTORS
+    r_unit = pcell("rppd", w="1u", l="55.3u", b=0)
+    load = pcell("rppd", w="0.5u", l="50u", b=0)
+    bias = pcell("rhigh", w="1u", l="42.5u", b=0)
+
+    def chain(prefix, first, last, count):
+        return [(first if k == 1 else f"{prefix}_{k - 1}", last if k == count else f"{prefix}_{k}") for k in range(1, count + 1)]
+
+    bars = []
+
+    def mirrored(nets, left, right):
+        half = len(left)
+        for (low, high), column in zip(nets[:half], left):
+            bars.append((column, None, low, high))
+        for (low, high), column in zip(nets[half:], reversed(right)):
+            bars.append((column, None, low, high))
+
+    load_a = chain("rla", "VRAIL", "la", 46)
+    load_b = chain("rlb", "VRAIL", "lb", 46)
+    r1 = chain("r1", "e2", "e1", 10)
+    r2 = chain("r2", "e1", "VSS", 45)
+    mirrored(load_a, list(range(0, 23)), list(range(124, 147)))
+    bars[:] = [(c, load, a, b) for c, _, a, b in bars]
+    start = len(bars)
+    mirrored(load_b, list(range(23, 46)), list(range(101, 124)))
+    bars[start:] = [(c, load, a, b) for c, _, a, b in bars[start:]]
+    start = len(bars)
+    for (low, high), column in zip(r2[:22], range(46, 68)):
+        bars.append((column, r_unit, low, high))
+    for (low, high), column in zip(r1, range(68, 78)):
+        bars.append((column, r_unit, low, high))
+    for (low, high), column in zip(r2[22:], range(78, 101)):
+        bars.append((column, r_unit, low, high))
+    for (low, high), column in zip(chain("rb", "nbias", "VSS", 8), range(149, 157)):
+        bars.append((column, bias, low, high))
+    resistor_nets = ["VRAIL", "VSS", "la", "lb", "e1", "e2", "nbias"]
+    lower = Channel(cell, 57.0, resistor_nets)
+    resistor_row(cell, bars, lower, set(resistor_nets))
+    channels.append(lower)
+
+    # DEVICE ROW
+    device_nets = ["VSS", "VRAIL", "la", "lb", "c1", "c2", "CASM", "pb", "ngate", "nbias", "q", "OUTP", "OUTN", "tail"]
+    middle = Channel(cell, lower.top + 1.0, device_nets)
+    channels.append(middle)
+    row_y = middle.top + 1.6
+    x = 4.0
+    tap(cell, "ptap1", x, row_y, middle, "VSS")
+    x += 2.5
+    first_mos = x
+    x = mos(cell, "nmosHV", x, row_y, 2, 1, middle, "c1", "CASM", "la")
+    x = mos(cell, "nmosHV", x, row_y, 2, 1, middle, "c2", "CASM", "lb")
+    x = mos(cell, "nmosHV", x, row_y, 10, 4, middle, "tail", "la", "OUTN")
+    x = mos(cell, "nmosHV", x, row_y, 10, 4, middle, "tail", "lb", "OUTP")
+    tap(cell, "ptap1", x, row_y, middle, "VSS")
+    x += 2.5
+    x = mos(cell, "nmosHV", x, row_y, 24, 2, middle, "VSS", "ngate", "tail")
+    x = mos(cell, "nmosHV", x, row_y, 8, 2, middle, "VSS", "ngate", "ngate")
+    for finger in range(4):
+        x = mos(cell, "nmosHV", x, row_y, 8, 2, middle, "nbias", "ngate", "pb")
+    tap(cell, "ptap1", x, row_y, middle, "VSS")
+    x += 2.5
+    x = mos(cell, "nmosHV", x, row_y, 1, 1, middle, "VSS", "VSS", "q")
+    box(cell, "ThickGateOx", first_mos - 0.7, row_y - 0.7, x - 0.5, row_y + 24.7)
+    tap(cell, "ptap1", x, row_y, middle, "VSS")
+    x += 3.5
+    well_left = x
+    tap(cell, "ntap1", x, row_y, middle, "VRAIL")
+    x += 2.5
+    x = mos(cell, "pmosHV", x, row_y, 2, 4, middle, "VRAIL", "pb", "pb")
+    x = mos(cell, "pmosHV", x, row_y, 2, 4, middle, "VRAIL", "pb", "ngate")
+    x = mos(cell, "pmosHV", x, row_y, 1, 4, middle, "VRAIL", "pb", "q")
+    x = mos(cell, "pmosHV", x, row_y, 0.5, 4, middle, "VRAIL", "q", "ngate")
+    tap(cell, "ntap1", x, row_y, middle, "VRAIL")
+    box(cell, "NWell", well_left - 0.62, row_y - 0.62, x + 1.62, row_y + 2.62)
+    box(cell, "ThickGateOx", well_left - 0.7, row_y - 0.7, x + 1.7, row_y + 2.7)
+    x += 3.0
+
+    # CAPACITORS
+    mim(cell, x + 2.0, row_y + 8.0, 15, risers, middle, "c1", "VSS")
+    mim(cell, x + 22.0, row_y + 8.0, 5, risers, middle, "q", "VSS")
+
+    # NPN ARRAY
+    gap = 1.0
+    pattern = [1, 8, 1, 8, 8, 1, 8, 1]
+    swapped = [8 if nx == 1 else 1 for nx in pattern]
+    array_y = row_y + 34.0
+    row_pitch = 7.2 + 4.8 + 1.0
+    npn_nets = ["c1", "c2", "e1", "e2", "VSS", "TAPM"]
+    rows = 10
+    array_channels = [Channel(cell, array_y - 4.0 + row * row_pitch - 3.0, npn_nets) for row in range(rows + 1)]
+    channels.extend(array_channels)
+    for row in range(rows):
+        y = array_y + row * row_pitch
+        kinds = [1] + (pattern if row % 2 else swapped) + [1]
+        x = 20.0
+        for position, nx in enumerate(kinds):
+            dummy = row in (0, rows - 1) or position in (0, len(kinds) - 1)
+            if dummy:
+                nets = ("VSS", "VSS", "VSS")
+            elif nx == 1:
+                nets = ("TAPM", "c1", "e1")
+            else:
+                nets = ("TAPM", "c2", "e2")
+            x += 3.35
+            npn(cell, x, y, nx, array_channels[row], array_channels[row + 1], *nets)
+            x += 1.85 * (nx - 1) + 3.35 + gap
+
+    # RISERS AND TRACKS
+    for net in ["VSS", "VRAIL", "la", "lb", "e1", "e2", "nbias", "c1", "c2", "TAPM", "CASM", "q"]:
+        spans = [channel.span[net] for channel in channels if net in channel.span]
+        if spans:
+            join_channels(risers, channels, net, min(low for low, _ in spans) - 2.0)
+    for channel in channels:
+        channel.draw()
+
+    # PORTS
+    for net, channel in (("VRAIL", middle), ("VSS", middle), ("TAPM", array_channels[1]), ("CASM", middle), ("OUTP", middle), ("OUTN", middle)):
+        low, _ = channel.span[net]
+        label(cell, net, "Metal3", low, channel.y(net))
+    return cell
+
+
 def write(cell):
     os.makedirs(OUT, exist_ok=True)
     options = pya.SaveLayoutOptions()
@@ -344,3 +566,4 @@ def write(cell):
 
 
 write(divider(FAULT))
+write(brokaw())
