@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/mahpor.toml
 
-.PHONY: check test layout signoff pending tune results
+.PHONY: check test layout layout-png signoff pending tune results
 
 check: test signoff pending
 
@@ -12,6 +12,11 @@ test:
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# committed overview of the drawn core
+layout-png:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout CORE_PNG=layout/core.png klayout -zz -r layout/core.py
 
 # SIGNOFF OPEN (all misses pending) exits 0; FAIL and ERROR stop the build
 signoff: layout

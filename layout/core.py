@@ -429,6 +429,7 @@ NPN = {}
 # Q1 (32 single units) and Q2 (32 eight-emitter units) share one array. Every row
 # holds four of each in a pattern mirrored about the row's centre, alternate rows
 # swap the pattern, and a ring of dummies with every terminal on VSS closes it.
+# The dummy rows are single-emitter units, since every dummy is simulated too.
 def brokaw():
     cell = layout.create_cell("brokaw")
     NPN[1] = pcell("npn13G2", Nx=1)
@@ -530,6 +531,8 @@ def brokaw():
     for row in range(rows):
         y = array_y + row * row_pitch
         kinds = [1] + (pattern if row % 2 else swapped) + [1]
+        if row in (0, rows - 1):
+            kinds = [1] * 16
         x = 20.0
         for position, nx in enumerate(kinds):
             dummy = row in (0, rows - 1) or position in (0, len(kinds) - 1)
@@ -567,3 +570,20 @@ def write(cell):
 
 write(divider(FAULT))
 write(brokaw())
+
+
+# PICTURE
+# Written on request only: both cells side by side, for the committed overview.
+picture = os.environ.get("CORE_PNG")
+if picture:
+    both = layout.create_cell("core_view")
+    place(both, layout.cell("divider").cell_index(), 0, 0)
+    place(both, layout.cell("brokaw").cell_index(), 430.0, 0)
+    view = pya.LayoutView()
+    view.show_layout(layout, False)
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.set_config("background-color", "#ffffff")
+    view.active_cellview().cell = both
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(picture, 1200, 600)
