@@ -5,7 +5,6 @@ import pya
 
 # SETUP
 OUT = os.environ.get("CORE_GDS", "build/gds")
-FAULT = os.environ.get("CORE_FAULT", "")
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
@@ -224,12 +223,9 @@ def divider_columns():
     return column
 
 
-def divider(fault=""):
+def divider():
     cell = layout.create_cell("divider")
     column = divider_columns()
-    if fault == "tap":
-        # deliberate test bug: the nominal trim tap taken one unit high
-        column[104], column[105] = column[105], column[104]
     assert sorted(column.values()) == list(range(2, 202))
     bar = pcell("rhigh", w="1u", l="8.35u", b=0)
     for c in range(COLUMNS):
@@ -568,7 +564,7 @@ def write(cell):
     layout.write(os.path.join(OUT, f"{cell.name}.gds"), options)
 
 
-write(divider(FAULT))
+write(divider())
 write(brokaw())
 
 
