@@ -21,7 +21,6 @@ LAYERS = {
 }
 PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2)}
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
-VIA_BELOW = {"Metal2": "Via1", "Metal3": "Via2", "Metal4": "Via3", "Metal5": "Via4"}
 
 
 def layer(name):
@@ -65,7 +64,7 @@ def label(cell, name, metal, x, y):
 # CHANNELS
 # Every net that leaves its neighbourhood gets one Metal3 track in a channel.
 # Metal2 stubs come down or up to it, Metal4 risers join a net's tracks in two
-# channels and reach the capacitors, so no two layers of wiring ever cross.
+# channels and reach the capacitors, so wires of one layer never cross.
 class Channel:
     pitch = 0.8
 
@@ -275,7 +274,7 @@ def divider():
 
     # DEVICE ROW
     upper_nets = ["VSS", "VRAIL", "TAPL", "hyst", "CASL", "CASM", "n104", "HYSG", "TAPM",
-                  "TRG0", "TRG1", "TRG2", "TRB0", "TRB1", "TRB2",
+                  "TRG0", "TRG1", "TRG2", "trb0", "trb1", "trb2",
                   "sel0", "sel1", "sel2", "sel3", "sel4", "sel5"] + [f"n{k}" for k in TRIM_NODES if k != 104]
     upper = Channel(cell, lower.top + 1.0, upper_nets)
     row_y = upper.top + 1.6
@@ -283,10 +282,10 @@ def divider():
     tap(cell, "ptap1", x, row_y, upper, "VSS")
     x += 2.5
     switches = [
-        ("sel0", "TRB0", "n104"), ("sel0", "TRG0", "n103"), ("sel1", "TRB0", "n102"), ("sel1", "TRG0", "n101"),
-        ("sel2", "TRB0", "n108"), ("sel2", "TRG0", "n107"), ("sel3", "TRB0", "n106"), ("sel3", "TRG0", "n105"),
-        ("sel4", "TRB1", "sel0"), ("sel4", "TRG1", "sel1"), ("sel5", "TRB1", "sel2"), ("sel5", "TRG1", "sel3"),
-        ("TAPM", "TRB2", "sel4"), ("TAPM", "TRG2", "sel5"),
+        ("sel0", "trb0", "n104"), ("sel0", "TRG0", "n103"), ("sel1", "trb0", "n102"), ("sel1", "TRG0", "n101"),
+        ("sel2", "trb0", "n108"), ("sel2", "TRG0", "n107"), ("sel3", "trb0", "n106"), ("sel3", "TRG0", "n105"),
+        ("sel4", "trb1", "sel0"), ("sel4", "TRG1", "sel1"), ("sel5", "trb1", "sel2"), ("sel5", "TRG1", "sel3"),
+        ("TAPM", "trb2", "sel4"), ("TAPM", "TRG2", "sel5"),
     ]
     for index, (drain, gate, source) in enumerate(switches):
         x = mos(cell, "nmosHV", x, row_y, 2, 0.5, upper, source, gate, drain)

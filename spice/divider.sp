@@ -224,29 +224,29 @@ XRD4 VRAIL VRAIL VSS rhigh w=1u l=8.35u
 XMH TAPL HYSG hyst VSS sg13_hv_nmos w=10u l=0.5u ; on while reset is asserted, about 1 kohm
 
 * TRIM BIT COMPLEMENTS
-XMPI0 TRB0 TRG0 VRAIL VRAIL sg13_hv_pmos w=1u l=1u
-XMNI0 TRB0 TRG0 VSS VSS sg13_hv_nmos w=1u l=1u
-XMPI1 TRB1 TRG1 VRAIL VRAIL sg13_hv_pmos w=1u l=1u
-XMNI1 TRB1 TRG1 VSS VSS sg13_hv_nmos w=1u l=1u
-XMPI2 TRB2 TRG2 VRAIL VRAIL sg13_hv_pmos w=1u l=1u
-XMNI2 TRB2 TRG2 VSS VSS sg13_hv_nmos w=1u l=1u
+XMPI0 trb0 TRG0 VRAIL VRAIL sg13_hv_pmos w=1u l=1u
+XMNI0 trb0 TRG0 VSS VSS sg13_hv_nmos w=1u l=1u
+XMPI1 trb1 TRG1 VRAIL VRAIL sg13_hv_pmos w=1u l=1u
+XMNI1 trb1 TRG1 VSS VSS sg13_hv_nmos w=1u l=1u
+XMPI2 trb2 TRG2 VRAIL VRAIL sg13_hv_pmos w=1u l=1u
+XMNI2 trb2 TRG2 VSS VSS sg13_hv_nmos w=1u l=1u
 
 * TAP SELECTION
 * A tree of pass switches picks node 104 + 4 b2 - 2 b1 - b0 as TAPM, so a positive
 * code raises the threshold. Only the Brokaw's base current of a few nA flows through it.
-XMS0A sel0 TRB0 n104 VSS sg13_hv_nmos w=2u l=0.5u ; near 1 V of source, gate at the rail
+XMS0A sel0 trb0 n104 VSS sg13_hv_nmos w=2u l=0.5u ; near 1 V of source, gate at the rail
 XMS0B sel0 TRG0 n103 VSS sg13_hv_nmos w=2u l=0.5u
-XMS1A sel1 TRB0 n102 VSS sg13_hv_nmos w=2u l=0.5u
+XMS1A sel1 trb0 n102 VSS sg13_hv_nmos w=2u l=0.5u
 XMS1B sel1 TRG0 n101 VSS sg13_hv_nmos w=2u l=0.5u
-XMS2A sel2 TRB0 n108 VSS sg13_hv_nmos w=2u l=0.5u
+XMS2A sel2 trb0 n108 VSS sg13_hv_nmos w=2u l=0.5u
 XMS2B sel2 TRG0 n107 VSS sg13_hv_nmos w=2u l=0.5u
-XMS3A sel3 TRB0 n106 VSS sg13_hv_nmos w=2u l=0.5u
+XMS3A sel3 trb0 n106 VSS sg13_hv_nmos w=2u l=0.5u
 XMS3B sel3 TRG0 n105 VSS sg13_hv_nmos w=2u l=0.5u
-XMS4A sel4 TRB1 sel0 VSS sg13_hv_nmos w=2u l=0.5u
+XMS4A sel4 trb1 sel0 VSS sg13_hv_nmos w=2u l=0.5u
 XMS4B sel4 TRG1 sel1 VSS sg13_hv_nmos w=2u l=0.5u
-XMS5A sel5 TRB1 sel2 VSS sg13_hv_nmos w=2u l=0.5u
+XMS5A sel5 trb1 sel2 VSS sg13_hv_nmos w=2u l=0.5u
 XMS5B sel5 TRG1 sel3 VSS sg13_hv_nmos w=2u l=0.5u
-XMS6A TAPM TRB2 sel4 VSS sg13_hv_nmos w=2u l=0.5u
+XMS6A TAPM trb2 sel4 VSS sg13_hv_nmos w=2u l=0.5u
 XMS6B TAPM TRG2 sel5 VSS sg13_hv_nmos w=2u l=0.5u
 
 * LEG CAPACITORS
