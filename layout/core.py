@@ -296,12 +296,12 @@ def divider():
     tap(cell, "ptap1", x, row_y, upper, "VSS")
     x += 2.5
     for bit in range(3):
-        x = mos(cell, "nmosHV", x, row_y, 1, 1, upper, "VSS", f"TRG{bit}", f"TRB{bit}")
+        x = mos(cell, "nmosHV", x, row_y, 1, 1, upper, "VSS", f"TRG{bit}", f"trb{bit}")
     tap(cell, "ptap1", x, row_y, upper, "VSS")
     x += 3.5
     well_left = x
     for bit in range(3):
-        x = mos(cell, "pmosHV", x, row_y, 1, 1, upper, "VRAIL", f"TRG{bit}", f"TRB{bit}")
+        x = mos(cell, "pmosHV", x, row_y, 1, 1, upper, "VRAIL", f"TRG{bit}", f"trb{bit}")
     tap(cell, "ntap1", x, row_y, upper, "VRAIL")
     box(cell, "NWell", well_left - 0.62, row_y - 0.62, x + 1.62, row_y + 1.62)
     x += 2.5
