@@ -1,16 +1,26 @@
 PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff pending tune results crossings
+.PHONY: check test layout layout-png signoff pending tune results crossings
 
 check: test signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+# drawn core, GDS in build/gds
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# committed overview of the drawn core
+layout-png:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout CORE_PNG=layout/core.png klayout -zz -r layout/core.py
+
 # Every configuration runs whole. SIGNOFF OPEN (all misses pending) exits 0;
 # FAIL and ERROR stop the build.
-signoff:
+signoff: layout
 	mkdir -p build
 	@[ -n "$(CONFIGS)" ] || { echo "no signoff configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
