@@ -36,262 +36,38 @@ XQA30 c1 TAPM e1 VSS npn13G2 selft=0
 XQA31 c1 TAPM e1 VSS npn13G2 selft=0
 XQA32 c1 TAPM e1 VSS npn13G2 selft=0
 
-XQB1 c2 TAPM e2 VSS npn13G2 selft=0 ; Q2 unit, 8 times Q1
-XQB2 c2 TAPM e2 VSS npn13G2 selft=0
-XQB3 c2 TAPM e2 VSS npn13G2 selft=0
-XQB4 c2 TAPM e2 VSS npn13G2 selft=0
-XQB5 c2 TAPM e2 VSS npn13G2 selft=0
-XQB6 c2 TAPM e2 VSS npn13G2 selft=0
-XQB7 c2 TAPM e2 VSS npn13G2 selft=0
-XQB8 c2 TAPM e2 VSS npn13G2 selft=0
-XQB9 c2 TAPM e2 VSS npn13G2 selft=0
-XQB10 c2 TAPM e2 VSS npn13G2 selft=0
-XQB11 c2 TAPM e2 VSS npn13G2 selft=0
-XQB12 c2 TAPM e2 VSS npn13G2 selft=0
-XQB13 c2 TAPM e2 VSS npn13G2 selft=0
-XQB14 c2 TAPM e2 VSS npn13G2 selft=0
-XQB15 c2 TAPM e2 VSS npn13G2 selft=0
-XQB16 c2 TAPM e2 VSS npn13G2 selft=0
-XQB17 c2 TAPM e2 VSS npn13G2 selft=0
-XQB18 c2 TAPM e2 VSS npn13G2 selft=0
-XQB19 c2 TAPM e2 VSS npn13G2 selft=0
-XQB20 c2 TAPM e2 VSS npn13G2 selft=0
-XQB21 c2 TAPM e2 VSS npn13G2 selft=0
-XQB22 c2 TAPM e2 VSS npn13G2 selft=0
-XQB23 c2 TAPM e2 VSS npn13G2 selft=0
-XQB24 c2 TAPM e2 VSS npn13G2 selft=0
-XQB25 c2 TAPM e2 VSS npn13G2 selft=0
-XQB26 c2 TAPM e2 VSS npn13G2 selft=0
-XQB27 c2 TAPM e2 VSS npn13G2 selft=0
-XQB28 c2 TAPM e2 VSS npn13G2 selft=0
-XQB29 c2 TAPM e2 VSS npn13G2 selft=0
-XQB30 c2 TAPM e2 VSS npn13G2 selft=0
-XQB31 c2 TAPM e2 VSS npn13G2 selft=0
-XQB32 c2 TAPM e2 VSS npn13G2 selft=0
-XQB33 c2 TAPM e2 VSS npn13G2 selft=0
-XQB34 c2 TAPM e2 VSS npn13G2 selft=0
-XQB35 c2 TAPM e2 VSS npn13G2 selft=0
-XQB36 c2 TAPM e2 VSS npn13G2 selft=0
-XQB37 c2 TAPM e2 VSS npn13G2 selft=0
-XQB38 c2 TAPM e2 VSS npn13G2 selft=0
-XQB39 c2 TAPM e2 VSS npn13G2 selft=0
-XQB40 c2 TAPM e2 VSS npn13G2 selft=0
-XQB41 c2 TAPM e2 VSS npn13G2 selft=0
-XQB42 c2 TAPM e2 VSS npn13G2 selft=0
-XQB43 c2 TAPM e2 VSS npn13G2 selft=0
-XQB44 c2 TAPM e2 VSS npn13G2 selft=0
-XQB45 c2 TAPM e2 VSS npn13G2 selft=0
-XQB46 c2 TAPM e2 VSS npn13G2 selft=0
-XQB47 c2 TAPM e2 VSS npn13G2 selft=0
-XQB48 c2 TAPM e2 VSS npn13G2 selft=0
-XQB49 c2 TAPM e2 VSS npn13G2 selft=0
-XQB50 c2 TAPM e2 VSS npn13G2 selft=0
-XQB51 c2 TAPM e2 VSS npn13G2 selft=0
-XQB52 c2 TAPM e2 VSS npn13G2 selft=0
-XQB53 c2 TAPM e2 VSS npn13G2 selft=0
-XQB54 c2 TAPM e2 VSS npn13G2 selft=0
-XQB55 c2 TAPM e2 VSS npn13G2 selft=0
-XQB56 c2 TAPM e2 VSS npn13G2 selft=0
-XQB57 c2 TAPM e2 VSS npn13G2 selft=0
-XQB58 c2 TAPM e2 VSS npn13G2 selft=0
-XQB59 c2 TAPM e2 VSS npn13G2 selft=0
-XQB60 c2 TAPM e2 VSS npn13G2 selft=0
-XQB61 c2 TAPM e2 VSS npn13G2 selft=0
-XQB62 c2 TAPM e2 VSS npn13G2 selft=0
-XQB63 c2 TAPM e2 VSS npn13G2 selft=0
-XQB64 c2 TAPM e2 VSS npn13G2 selft=0
-XQB65 c2 TAPM e2 VSS npn13G2 selft=0
-XQB66 c2 TAPM e2 VSS npn13G2 selft=0
-XQB67 c2 TAPM e2 VSS npn13G2 selft=0
-XQB68 c2 TAPM e2 VSS npn13G2 selft=0
-XQB69 c2 TAPM e2 VSS npn13G2 selft=0
-XQB70 c2 TAPM e2 VSS npn13G2 selft=0
-XQB71 c2 TAPM e2 VSS npn13G2 selft=0
-XQB72 c2 TAPM e2 VSS npn13G2 selft=0
-XQB73 c2 TAPM e2 VSS npn13G2 selft=0
-XQB74 c2 TAPM e2 VSS npn13G2 selft=0
-XQB75 c2 TAPM e2 VSS npn13G2 selft=0
-XQB76 c2 TAPM e2 VSS npn13G2 selft=0
-XQB77 c2 TAPM e2 VSS npn13G2 selft=0
-XQB78 c2 TAPM e2 VSS npn13G2 selft=0
-XQB79 c2 TAPM e2 VSS npn13G2 selft=0
-XQB80 c2 TAPM e2 VSS npn13G2 selft=0
-XQB81 c2 TAPM e2 VSS npn13G2 selft=0
-XQB82 c2 TAPM e2 VSS npn13G2 selft=0
-XQB83 c2 TAPM e2 VSS npn13G2 selft=0
-XQB84 c2 TAPM e2 VSS npn13G2 selft=0
-XQB85 c2 TAPM e2 VSS npn13G2 selft=0
-XQB86 c2 TAPM e2 VSS npn13G2 selft=0
-XQB87 c2 TAPM e2 VSS npn13G2 selft=0
-XQB88 c2 TAPM e2 VSS npn13G2 selft=0
-XQB89 c2 TAPM e2 VSS npn13G2 selft=0
-XQB90 c2 TAPM e2 VSS npn13G2 selft=0
-XQB91 c2 TAPM e2 VSS npn13G2 selft=0
-XQB92 c2 TAPM e2 VSS npn13G2 selft=0
-XQB93 c2 TAPM e2 VSS npn13G2 selft=0
-XQB94 c2 TAPM e2 VSS npn13G2 selft=0
-XQB95 c2 TAPM e2 VSS npn13G2 selft=0
-XQB96 c2 TAPM e2 VSS npn13G2 selft=0
-XQB97 c2 TAPM e2 VSS npn13G2 selft=0
-XQB98 c2 TAPM e2 VSS npn13G2 selft=0
-XQB99 c2 TAPM e2 VSS npn13G2 selft=0
-XQB100 c2 TAPM e2 VSS npn13G2 selft=0
-XQB101 c2 TAPM e2 VSS npn13G2 selft=0
-XQB102 c2 TAPM e2 VSS npn13G2 selft=0
-XQB103 c2 TAPM e2 VSS npn13G2 selft=0
-XQB104 c2 TAPM e2 VSS npn13G2 selft=0
-XQB105 c2 TAPM e2 VSS npn13G2 selft=0
-XQB106 c2 TAPM e2 VSS npn13G2 selft=0
-XQB107 c2 TAPM e2 VSS npn13G2 selft=0
-XQB108 c2 TAPM e2 VSS npn13G2 selft=0
-XQB109 c2 TAPM e2 VSS npn13G2 selft=0
-XQB110 c2 TAPM e2 VSS npn13G2 selft=0
-XQB111 c2 TAPM e2 VSS npn13G2 selft=0
-XQB112 c2 TAPM e2 VSS npn13G2 selft=0
-XQB113 c2 TAPM e2 VSS npn13G2 selft=0
-XQB114 c2 TAPM e2 VSS npn13G2 selft=0
-XQB115 c2 TAPM e2 VSS npn13G2 selft=0
-XQB116 c2 TAPM e2 VSS npn13G2 selft=0
-XQB117 c2 TAPM e2 VSS npn13G2 selft=0
-XQB118 c2 TAPM e2 VSS npn13G2 selft=0
-XQB119 c2 TAPM e2 VSS npn13G2 selft=0
-XQB120 c2 TAPM e2 VSS npn13G2 selft=0
-XQB121 c2 TAPM e2 VSS npn13G2 selft=0
-XQB122 c2 TAPM e2 VSS npn13G2 selft=0
-XQB123 c2 TAPM e2 VSS npn13G2 selft=0
-XQB124 c2 TAPM e2 VSS npn13G2 selft=0
-XQB125 c2 TAPM e2 VSS npn13G2 selft=0
-XQB126 c2 TAPM e2 VSS npn13G2 selft=0
-XQB127 c2 TAPM e2 VSS npn13G2 selft=0
-XQB128 c2 TAPM e2 VSS npn13G2 selft=0
-XQB129 c2 TAPM e2 VSS npn13G2 selft=0
-XQB130 c2 TAPM e2 VSS npn13G2 selft=0
-XQB131 c2 TAPM e2 VSS npn13G2 selft=0
-XQB132 c2 TAPM e2 VSS npn13G2 selft=0
-XQB133 c2 TAPM e2 VSS npn13G2 selft=0
-XQB134 c2 TAPM e2 VSS npn13G2 selft=0
-XQB135 c2 TAPM e2 VSS npn13G2 selft=0
-XQB136 c2 TAPM e2 VSS npn13G2 selft=0
-XQB137 c2 TAPM e2 VSS npn13G2 selft=0
-XQB138 c2 TAPM e2 VSS npn13G2 selft=0
-XQB139 c2 TAPM e2 VSS npn13G2 selft=0
-XQB140 c2 TAPM e2 VSS npn13G2 selft=0
-XQB141 c2 TAPM e2 VSS npn13G2 selft=0
-XQB142 c2 TAPM e2 VSS npn13G2 selft=0
-XQB143 c2 TAPM e2 VSS npn13G2 selft=0
-XQB144 c2 TAPM e2 VSS npn13G2 selft=0
-XQB145 c2 TAPM e2 VSS npn13G2 selft=0
-XQB146 c2 TAPM e2 VSS npn13G2 selft=0
-XQB147 c2 TAPM e2 VSS npn13G2 selft=0
-XQB148 c2 TAPM e2 VSS npn13G2 selft=0
-XQB149 c2 TAPM e2 VSS npn13G2 selft=0
-XQB150 c2 TAPM e2 VSS npn13G2 selft=0
-XQB151 c2 TAPM e2 VSS npn13G2 selft=0
-XQB152 c2 TAPM e2 VSS npn13G2 selft=0
-XQB153 c2 TAPM e2 VSS npn13G2 selft=0
-XQB154 c2 TAPM e2 VSS npn13G2 selft=0
-XQB155 c2 TAPM e2 VSS npn13G2 selft=0
-XQB156 c2 TAPM e2 VSS npn13G2 selft=0
-XQB157 c2 TAPM e2 VSS npn13G2 selft=0
-XQB158 c2 TAPM e2 VSS npn13G2 selft=0
-XQB159 c2 TAPM e2 VSS npn13G2 selft=0
-XQB160 c2 TAPM e2 VSS npn13G2 selft=0
-XQB161 c2 TAPM e2 VSS npn13G2 selft=0
-XQB162 c2 TAPM e2 VSS npn13G2 selft=0
-XQB163 c2 TAPM e2 VSS npn13G2 selft=0
-XQB164 c2 TAPM e2 VSS npn13G2 selft=0
-XQB165 c2 TAPM e2 VSS npn13G2 selft=0
-XQB166 c2 TAPM e2 VSS npn13G2 selft=0
-XQB167 c2 TAPM e2 VSS npn13G2 selft=0
-XQB168 c2 TAPM e2 VSS npn13G2 selft=0
-XQB169 c2 TAPM e2 VSS npn13G2 selft=0
-XQB170 c2 TAPM e2 VSS npn13G2 selft=0
-XQB171 c2 TAPM e2 VSS npn13G2 selft=0
-XQB172 c2 TAPM e2 VSS npn13G2 selft=0
-XQB173 c2 TAPM e2 VSS npn13G2 selft=0
-XQB174 c2 TAPM e2 VSS npn13G2 selft=0
-XQB175 c2 TAPM e2 VSS npn13G2 selft=0
-XQB176 c2 TAPM e2 VSS npn13G2 selft=0
-XQB177 c2 TAPM e2 VSS npn13G2 selft=0
-XQB178 c2 TAPM e2 VSS npn13G2 selft=0
-XQB179 c2 TAPM e2 VSS npn13G2 selft=0
-XQB180 c2 TAPM e2 VSS npn13G2 selft=0
-XQB181 c2 TAPM e2 VSS npn13G2 selft=0
-XQB182 c2 TAPM e2 VSS npn13G2 selft=0
-XQB183 c2 TAPM e2 VSS npn13G2 selft=0
-XQB184 c2 TAPM e2 VSS npn13G2 selft=0
-XQB185 c2 TAPM e2 VSS npn13G2 selft=0
-XQB186 c2 TAPM e2 VSS npn13G2 selft=0
-XQB187 c2 TAPM e2 VSS npn13G2 selft=0
-XQB188 c2 TAPM e2 VSS npn13G2 selft=0
-XQB189 c2 TAPM e2 VSS npn13G2 selft=0
-XQB190 c2 TAPM e2 VSS npn13G2 selft=0
-XQB191 c2 TAPM e2 VSS npn13G2 selft=0
-XQB192 c2 TAPM e2 VSS npn13G2 selft=0
-XQB193 c2 TAPM e2 VSS npn13G2 selft=0
-XQB194 c2 TAPM e2 VSS npn13G2 selft=0
-XQB195 c2 TAPM e2 VSS npn13G2 selft=0
-XQB196 c2 TAPM e2 VSS npn13G2 selft=0
-XQB197 c2 TAPM e2 VSS npn13G2 selft=0
-XQB198 c2 TAPM e2 VSS npn13G2 selft=0
-XQB199 c2 TAPM e2 VSS npn13G2 selft=0
-XQB200 c2 TAPM e2 VSS npn13G2 selft=0
-XQB201 c2 TAPM e2 VSS npn13G2 selft=0
-XQB202 c2 TAPM e2 VSS npn13G2 selft=0
-XQB203 c2 TAPM e2 VSS npn13G2 selft=0
-XQB204 c2 TAPM e2 VSS npn13G2 selft=0
-XQB205 c2 TAPM e2 VSS npn13G2 selft=0
-XQB206 c2 TAPM e2 VSS npn13G2 selft=0
-XQB207 c2 TAPM e2 VSS npn13G2 selft=0
-XQB208 c2 TAPM e2 VSS npn13G2 selft=0
-XQB209 c2 TAPM e2 VSS npn13G2 selft=0
-XQB210 c2 TAPM e2 VSS npn13G2 selft=0
-XQB211 c2 TAPM e2 VSS npn13G2 selft=0
-XQB212 c2 TAPM e2 VSS npn13G2 selft=0
-XQB213 c2 TAPM e2 VSS npn13G2 selft=0
-XQB214 c2 TAPM e2 VSS npn13G2 selft=0
-XQB215 c2 TAPM e2 VSS npn13G2 selft=0
-XQB216 c2 TAPM e2 VSS npn13G2 selft=0
-XQB217 c2 TAPM e2 VSS npn13G2 selft=0
-XQB218 c2 TAPM e2 VSS npn13G2 selft=0
-XQB219 c2 TAPM e2 VSS npn13G2 selft=0
-XQB220 c2 TAPM e2 VSS npn13G2 selft=0
-XQB221 c2 TAPM e2 VSS npn13G2 selft=0
-XQB222 c2 TAPM e2 VSS npn13G2 selft=0
-XQB223 c2 TAPM e2 VSS npn13G2 selft=0
-XQB224 c2 TAPM e2 VSS npn13G2 selft=0
-XQB225 c2 TAPM e2 VSS npn13G2 selft=0
-XQB226 c2 TAPM e2 VSS npn13G2 selft=0
-XQB227 c2 TAPM e2 VSS npn13G2 selft=0
-XQB228 c2 TAPM e2 VSS npn13G2 selft=0
-XQB229 c2 TAPM e2 VSS npn13G2 selft=0
-XQB230 c2 TAPM e2 VSS npn13G2 selft=0
-XQB231 c2 TAPM e2 VSS npn13G2 selft=0
-XQB232 c2 TAPM e2 VSS npn13G2 selft=0
-XQB233 c2 TAPM e2 VSS npn13G2 selft=0
-XQB234 c2 TAPM e2 VSS npn13G2 selft=0
-XQB235 c2 TAPM e2 VSS npn13G2 selft=0
-XQB236 c2 TAPM e2 VSS npn13G2 selft=0
-XQB237 c2 TAPM e2 VSS npn13G2 selft=0
-XQB238 c2 TAPM e2 VSS npn13G2 selft=0
-XQB239 c2 TAPM e2 VSS npn13G2 selft=0
-XQB240 c2 TAPM e2 VSS npn13G2 selft=0
-XQB241 c2 TAPM e2 VSS npn13G2 selft=0
-XQB242 c2 TAPM e2 VSS npn13G2 selft=0
-XQB243 c2 TAPM e2 VSS npn13G2 selft=0
-XQB244 c2 TAPM e2 VSS npn13G2 selft=0
-XQB245 c2 TAPM e2 VSS npn13G2 selft=0
-XQB246 c2 TAPM e2 VSS npn13G2 selft=0
-XQB247 c2 TAPM e2 VSS npn13G2 selft=0
-XQB248 c2 TAPM e2 VSS npn13G2 selft=0
-XQB249 c2 TAPM e2 VSS npn13G2 selft=0
-XQB250 c2 TAPM e2 VSS npn13G2 selft=0
-XQB251 c2 TAPM e2 VSS npn13G2 selft=0
-XQB252 c2 TAPM e2 VSS npn13G2 selft=0
-XQB253 c2 TAPM e2 VSS npn13G2 selft=0
-XQB254 c2 TAPM e2 VSS npn13G2 selft=0
-XQB255 c2 TAPM e2 VSS npn13G2 selft=0
-XQB256 c2 TAPM e2 VSS npn13G2 selft=0
+XQB1 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0 ; Q2 unit of eight emitters, 32 of them; one Is draw each, which costs 28% more sigma than 256 single units and halves the Brokaw's solve time
+XQB2 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB3 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB4 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB5 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB6 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB7 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB8 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB9 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB10 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB11 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB12 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB13 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB14 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB15 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB16 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB17 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB18 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB19 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB20 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB21 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB22 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB23 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB24 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB25 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB26 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB27 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB28 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB29 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB30 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB31 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
+XQB32 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
 
 XR1_1 e2 r1_1 VSS rppd w=1u l=55.3u ; 14.3 kohm unit, ten make Vt ln 8 at 0.38 uA
 XR1_2 r1_1 r1_2 VSS rppd w=1u l=55.3u
