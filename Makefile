@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout layout-png signoff pending tune results crossings
+.PHONY: check test layout layout-png pex signoff pending tune results crossings
 
 check: test signoff pending
 
@@ -18,9 +18,15 @@ layout-png:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout CORE_PNG=layout/core.png klayout -zz -r layout/core.py
 
+# Magic's extraction of the drawn core, with the npn13G2 self-heating off as in
+# the schematic and shorted dummies left out (tools/pex.py)
+pex: layout
+	signoff extract tools/magic.toml brokaw divider
+	$(PYTHON) tools/pex.py brokaw divider
+
 # Every configuration runs whole. SIGNOFF OPEN (all misses pending) exits 0;
 # FAIL and ERROR stop the build.
-signoff: layout
+signoff: pex
 	mkdir -p build
 	@[ -n "$(CONFIGS)" ] || { echo "no signoff configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \

@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Simulation netlists of the drawn core from the sign-off's extraction.
+
+Reads build/extracted/CELL.spice (`signoff extract tools/magic.toml CELL`)
+and Magic's own files of the same cell (flat.ext, flat.spice), and writes
+build/pex/CELL.spice with these changes:
+
+- every npn13G2 gets selft=0, as in the schematic, because the kit's thermal
+  node stalls the solver at ss_cold and near zero current;
+- a dummy with every terminal on one net is left out, since it can carry no
+  current or charge;
+- Magic gives each rppd and rhigh body a net of its own, held only by a 1e15
+  ohm resistor. Its capacitance to the substrate is already in the kit's
+  resistor model (r3_cmc, ca and cp to the body terminal), so that part is
+  dropped; its couplings to other nets are moved half to each terminal of the
+  resistor it belongs to.
+"""
+
+import argparse
+import glob
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+NPN = "npn13g2"
+RESISTORS = ("rppd", "rhigh")
+MAGIC_UNITS_PER_UM = 200
+SUBSTRATE = ("VSS", "0")
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def magic_to_net(name):
+    """Magic's a_X_Y# node name as the sign-off writes it (net_X_Y in um)."""
+    match = re.fullmatch(r"a_(n?\d+)_(n?\d+)#", name)
+    if not match:
+        return None
+    parts = []
+    for field in match.groups():
+        value = int(field.replace("n", "-")) / MAGIC_UNITS_PER_UM
+        text = f"{value:g}".replace("-", "n").replace(".", "_")
+        parts.append(text)
+    return "net_" + "_".join(parts)
+
+
+def bodies_from_ext(text):
+    """Each resistor body net with the Magic names of its two terminals."""
+    bodies = {}
+    for line in text.splitlines():
+        if not line.startswith("device rsubckt "):
+            continue
+        fields = line.split()
+        if fields[2] not in RESISTORS:
+            continue
+        quoted = [field.strip('"') for field in fields[9:] if field.startswith('"')]
+        if len(quoted) != 4:
+            raise NetlistError(f"unexpected resistor line in flat.ext: {line}")
+        body = magic_to_net(quoted[1])
+        if body is None:
+            raise NetlistError(f"resistor body without a geometric name: {quoted[1]}")
+        bodies[body] = tuple(quoted[2:])
+    return bodies
+
+
+def _devices(text):
+    """Terminals and model of every X line that is no npn13G2, in order."""
+    devices = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][:1] not in "xX":
+            continue
+        names = [field for field in fields[1:] if "=" not in field]
+        model = names[-1].lower()
+        if model != NPN:
+            sizes = sorted(field.lower() for field in fields if field.lower()[:2] in ("w=", "l="))
+            devices.append((names[:-1], model, sizes))
+    return devices
+
+
+def magic_names(magic_spice, final_spice):
+    """Magic's net names to the sign-off's, from the devices both netlists list.
+
+    The sign-off keeps Magic's order of devices and leaves out or mends only
+    npn13G2 instances, so the rest line up one for one.
+    """
+    magic, final = _devices(magic_spice), _devices(final_spice)
+    if len(magic) != len(final):
+        raise NetlistError(f"{len(magic)} devices in Magic's netlist against {len(final)}")
+    names = {}
+    for (magic_nets, magic_model, magic_sizes), (nets, model, sizes) in zip(magic, final):
+        if magic_model != model or magic_sizes != sizes or len(magic_nets) != len(nets):
+            raise NetlistError(f"devices do not line up at {model} {nets}")
+        for magic_net, net in zip(magic_nets, nets):
+            if names.setdefault(magic_net, net) != net:
+                raise NetlistError(f"{magic_net} is both {names[magic_net]} and {net}")
+    return names
+
+
+def convert(text, ext_text="", magic_spice=""):
+    lines, kept, dropped = [], 0, 0
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 6 and fields[0][:1] in "xX" and fields[5].lower() == NPN:
+            terminals = fields[1:5]
+            if len(set(terminals)) == 1:
+                dropped += 1
+                continue
+            if any(field.lower().startswith("selft=") for field in fields[6:]):
+                raise NetlistError(f"{fields[0]} already sets selft")
+            line = f"{line} selft=0"
+            kept += 1
+        elif fields and fields[0].startswith("+"):
+            raise NetlistError("continuation lines are not expected in Magic's netlist")
+        lines.append(line)
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise NetlistError("no subcircuit in the extracted netlist")
+
+    floating = {line.split()[1] for line in lines if line.startswith("Rfloat")}
+    bodies = bodies_from_ext(ext_text)
+    unknown = floating - set(bodies)
+    if unknown:
+        raise NetlistError(f"floating nets that are no resistor body: {sorted(unknown)[:5]}")
+    names = magic_names(magic_spice, text) if floating else {}
+    owners = {}
+    for body in floating:
+        terminals = tuple(names.get(name) for name in bodies[body])
+        if None in terminals:
+            raise NetlistError(f"body {body}: terminals {bodies[body]} not in the netlist")
+        owners[body] = terminals
+
+    out, moved, removed = [], 0.0, 0.0
+    for line in lines:
+        fields = line.split()
+        if line.startswith("Rfloat") and fields[1] in owners:
+            continue
+        if line.startswith("C") and len(fields) >= 4 and (fields[1] in owners or fields[2] in owners):
+            value = float(fields[3].rstrip("fF")) * (1e-15 if fields[3].lower().endswith("f") else 1.0)
+            ends = []
+            for net in fields[1:3]:
+                ends.append(owners[net] if net in owners else (net,))
+            if any(net in SUBSTRATE for end in ends for net in end if len(end) == 1):
+                removed += value
+                continue
+            pairs = [(a, b) for a in ends[0] for b in ends[1] if a != b]
+            share = value / (len(ends[0]) * len(ends[1]))
+            for index, (a, b) in enumerate(pairs):
+                out.append(f"{fields[0]}_{index} {a} {b} {share:.6g}")
+            moved += share * len(pairs)
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n", kept, dropped, len(owners), moved, removed
+
+
+def magic_files(cell, source):
+    """Magic's device list and netlist of the cell from `signoff extract`."""
+    found = sorted(glob.glob(str(pathlib.Path(source) / "magic.extract.*" / "cells" / cell)))
+    if len(found) != 1:
+        raise NetlistError(f"expected one Magic extraction of {cell} under {source}, found {len(found)}")
+    folder = pathlib.Path(found[0])
+    return (folder / "flat.ext").read_text(), (folder / "flat.spice").read_text()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--source", default=str(ROOT / "build" / "extracted"))
+    parser.add_argument("--ext", default=str(ROOT / "build" / "signoff"))
+    parser.add_argument("--out", default=str(ROOT / "build" / "pex"))
+    arguments = parser.parse_args(argv)
+    out = pathlib.Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in arguments.cells:
+        try:
+            text = (pathlib.Path(arguments.source) / f"{cell}.spice").read_text()
+            netlist, kept, dropped, bodies, moved, removed = convert(text, *magic_files(cell, arguments.ext))
+        except (OSError, NetlistError, KeyError, ValueError) as error:
+            print(f"pex: {cell}: {error}", file=sys.stderr)
+            return 1
+        (out / f"{cell}.spice").write_text(netlist)
+        print(f"pex: {cell}: {kept} npn13G2 with selft=0, {dropped} shorted dummies left out, "
+              f"{bodies} resistor bodies: {removed * 1e15:.0f} fF to the substrate dropped "
+              f"(in the resistor model), {moved * 1e15:.0f} fF of coupling moved to their terminals")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
