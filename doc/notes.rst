@@ -219,17 +219,36 @@ Floating antenna
    58.586 uA against 58.583 uA into the held 2.4 V rail (halfwave, tt, with
    the PNP above), so the centre tap makes no difference and stays.
 
-Drawn core in the simulations
-   Seen: Magic's extraction of a drawn Brokaw and divider carried every
+Drawn core
+----------
+
+Resistor bodies in the extracted netlist
+   Seen: Magic's extraction of the drawn Brokaw and divider carried every
    npn13G2 without selft=0, so self-heating came back and the threshold bench
    stalled at ss_cold; 48 dummies of the npn ring, each with all terminals on
    VSS; and every resistor body as a net of its own, held only by a 1e15 ohm
-   resistor and about 8 fF to VSS (155 in the Brokaw, 204 in the divider).
-   With that netlist the threshold bench ran about 2.3 times slower, and
-   limiter_loop 14 times. Setting selft=0 and leaving out the shorted dummies
-   still stalled 5 of 40 threshold runs at ss_cold. Open under core: the
-   resistor bodies' capacitance has to reach the resistor terminals before
-   the extracted core can stand in the 40-run sets.
+   resistor (155 in the Brokaw, 204 in the divider, 1114 fF of the Brokaw's
+   2239 fF). With that netlist the threshold bench ran about 2.3 times
+   slower, limiter_loop 14 times, and 5 of 40 threshold runs still stalled
+   at ss_cold once selft=0 was set and the dummies left out.
+   Cause: the body's capacitance to the substrate is already in the kit's
+   resistor model (r3_cmc, ca and cp on its body terminal, about 8 fF for a
+   55 um rppd bar, as Magic finds), and Magic ties the body to no terminal.
+   Fix: tools/pex.py (``make pex``) takes the sign-off's extraction with
+   Magic's own device list, drops each body's capacitance to VSS (1017 fF in
+   the Brokaw, 252 fF in the divider) and moves its couplings to other nets
+   half to each terminal of its resistor (72 and 29 fF). signoff/core.toml
+   simulates that netlist.
+
+Series bars as one device
+   Seen: with the loads, R1 and R2 of the Brokaw written as 147 series bars and
+   the divider as 200 units, the drawn core's schematic made a carrier cycle
+   of the whole macro 14% (Brokaw) and about 8% more (divider) dearer than
+   one device a run of bars, in paired 0.2 us carrier runs at tt on a shared
+   machine. The kit's resistor mismatch scales with area (one 200 um rppd bar
+   0.200%, four 50 um bars in series 0.220%, 12 samples), and LVS merges
+   series bars, so each run between taps is one device of the summed length
+   in the schematic, and the layout keeps the bars.
 
 Corners
 -------
