@@ -111,11 +111,12 @@ failed is listed in `signoff/pending`, which CI prints.
 
 ```
 make test       # unit tests of the project's measurements
-make signoff    # signoff run signoff/mahpor.toml, whole
+make signoff    # draws and extracts the core, then signoff run on every signoff/*.toml
 ```
 
 `make check` runs both and prints the pending list, and `.ci/run` installs
-what is missing and runs `make check`.
+what is missing and runs `make check`. The layout needs KLayout, and the
+extraction uses the Magic and Netgen that `signoff` runs.
 
 ## Layout of the project
 
@@ -127,7 +128,11 @@ what is missing and runs `make check`.
 | mahpor/ | measurements taken from waveforms (release count, settled rail, device stress) |
 | tests/ | unit tests of those measurements, with their inputs in tests/cases/ |
 | tools/tune.py | tunes the antenna's series inductor at tt (`make tune`) |
-| signoff/ | the sign-off configuration, the locked rows and the pending list |
+| layout/core.py | draws the Brokaw core and the divider from the kit's cells (`make layout`, GDS in build/gds) |
+| layout/core.png | overview of the drawn core (`make layout-png`) |
+| tools/pex.py | simulation netlists of the drawn core from the sign-off's extraction (`make pex`) |
+| tests/faults/ | planted faults, each a patch that the sign-off applies to a copy |
+| signoff/ | the configurations (mahpor.toml for the macro, core.toml for the drawn core), the locked rows and the pending list |
 | doc/ | the design review and the design notes |
 
 ## Benches
@@ -167,6 +172,32 @@ RF decks use gear integration with reltol 1e-4 and let the truncation error
 set the step, with KLU as the solver. The kit's npn13G2 self-heating is
 turned off in every instance, because its thermal node stalled the solver
 at ss_cold and the devices dissipate microwatts.
+
+## Drawn core
+
+The Brokaw core and the divider are drawn from the kit's device cells by
+layout/core.py. Q1 and Q2 (32 single units and 32 units of eight emitters)
+form one mirrored common-centroid array inside a ring of shorted dummies, and
+the loads, R1, R2 and the bias resistor are series bars. The divider's 200
+rhigh units are interdigitated in mirrored clusters, so each tap's upper and
+lower legs share a centroid, with two dummies at each end and the trim
+switches and leg capacitors above. The schematic writes each run of bars
+between taps as one device of the summed length, which LVS merges.
+
+| Cell | Size | Area |
+|---|---|---|
+| brokaw | 315 x 241 um | 75,830 um2 |
+| divider | 407 x 132 um | 53,944 um2 |
+
+![Drawn core: divider (left) and Brokaw core (right)](layout/core.png)
+
+signoff/core.toml checks DRC and LVS of both cells and runs bench core (the
+drawn divider and Brokaw core with the hysteresis stage as their load, rail
+through 100 ohm) on the extracted netlist that tools/pex.py writes from the
+sign-off's extraction. Magic gives each resistor body a net of its own
+whose capacitance to the substrate the kit's resistor model already holds,
+so pex.py drops that part and moves the body's couplings to the resistor's
+terminals (design notes).
 
 ## CPU time
 
