@@ -186,8 +186,8 @@ between taps as one device of the summed length, which LVS merges.
 
 | Cell | Size | Area |
 |---|---|---|
-| brokaw | 315 x 241 um | 75,830 um2 |
-| divider | 407 x 132 um | 53,944 um2 |
+| brokaw | 314.7 x 241.0 um | 75,830 um2 |
+| divider | 407.4 x 132.4 um | 53,944 um2 |
 
 ![Drawn core: divider (left) and Brokaw core (right)](layout/core.png)
 
