@@ -6,12 +6,10 @@ threshold
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1
 
 * RAIL
-* Starts discharged with uic, because the whole macro's operating point often fails.
-* The rail settles in reset at 1.90 V, crosses each threshold at 0.2 mV/us and moves
-* between the windows at 10 mV/us. The comparator's delay reads 12 mV low at 2 mV/us
-* and under 4 mV at 0.2 mV/us. The source is stiff so that the crowbar current at the
-* flip does not dip the rail being measured.
-Vrail source 0 PWL(0 0 10u 1.90 30u 1.90 40u 2.00 940u 2.18 948u 2.10 1948u 1.90)
+* Rewritten at each pause of the one transient below, so the mismatch sample and
+* the circuit's state carry through. The source is stiff so that the crowbar
+* current at the flip does not dip the rail being measured.
+Vrail source 0 PWL(0 0 10u 1.90)
 Rsource source VRAIL 10
 
 * MACRO
@@ -26,16 +24,94 @@ shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail) v(nrst)
 
-* Steps of 0.5 us at most, so that no step jumps across a flip. With 1 us, one
-* run in 120 (ff_hot, sample 1) stalled in a Brokaw npn at the falling flip.
-tran 0.1u 1948u 0 0.5u uic
+* START
+* From a discharged rail to 1.90 V in 10 us, with a corner every 0.5 us so that
+* no step crosses the bias start-up, then held in reset. A release before 20 us
+* leaves the coarse measure without its rising crossing, which fails the run.
+let k = 0
+set pwl = ( 0 0 )
+repeat 20
+  let k = k + 1
+  let tk = 0.5e-6*k
+  let vk = 1.9*k/20
+  set pwl = ( $pwl $&tk $&vk )
+end
+set pwl = ( $pwl 20e-6 1.9 90e-6 2.25 )
+alter @vrail[pwl] = [ $pwl ]
+stop when time > 20e-6
+tran 0.1u 4000u 0 0.5u uic
+
+* COARSE RISE AND FALL
+* 5 mV/us finds each crossing to within about 30 mV, always late
+delete all
+stop when v(nrst) > 1.6
+resume
+let tx = time[length(time)-1] + 2e-6
+delete all
+stop when time > $&tx
+resume
+let t1 = time[length(time)-1]
+let v1 = v(vrail)[length(time)-1]
+let tf = t1 + (v1 - 1.85)/5e3
+alter @vrail[pwl] = [ 0 $&v1 $&t1 $&v1 $&tf 1.85 ]
+delete all
+stop when v(nrst) < 0.4
+resume
+let tx = time[length(time)-1] + 2e-6
+delete all
+stop when time > $&tx
+resume
+let t2 = time[length(time)-1]
+let v2 = v(vrail)[length(time)-1]
+let half = v(nrst) - 0.5*v(vrail)
+meas tran coarse_release when half=0 rise=1 from=20u to=$&t1
+meas tran coarse_reset when half=0 fall=1 from=$&t1 to=$&t2
+meas tran coarse_rise find v(vrail) at=coarse_release
+meas tran coarse_fall find v(vrail) at=coarse_reset
+
+* SLOW RISE
+* 0.2 mV/us from 40 mV below the coarse crossing; the comparator's delay then
+* reads under 4 mV late
+let va = coarse_rise - 0.04
+let vb = coarse_rise + 0.005
+let ta = t2 + (va - v2)/10e3
+let tb = ta + (vb - va)/200
+let tbx = tb + 20e-6
+alter @vrail[pwl] = [ 0 $&v2 $&t2 $&v2 $&ta $&va $&tb $&vb ]
+delete all
+stop when v(nrst) > 1.6
+stop when time > $&tbx
+resume
+let tx = time[length(time)-1] + 2e-6
+delete all
+stop when time > $&tx
+resume
+let t3 = time[length(time)-1]
+let v3 = v(vrail)[length(time)-1]
+
+* SLOW FALL
+let vc = coarse_fall + 0.04
+let vd = coarse_fall - 0.005
+let tc = t3 + (v3 - vc)/10e3
+let td = tc + (vc - vd)/200
+let tdx = td + 20e-6
+alter @vrail[pwl] = [ 0 $&v3 $&t3 $&v3 $&tc $&vc $&td $&vd ]
+delete all
+stop when v(nrst) < 0.4
+stop when time > $&tdx
+resume
+let tx = time[length(time)-1] + 2e-6
+delete all
+stop when time > $&tx
+resume
+let t4 = time[length(time)-1]
 rusage time
 
 * CROSSINGS
 * Each crossing must fall inside its own slow window, or the measure fails the run
 let half = v(nrst) - 0.5*v(vrail)
-meas tran t_release when half=0 rise=1 from=40u to=940u
-meas tran t_reset when half=0 fall=1 from=948u to=1948u
+meas tran t_release when half=0 rise=1 from=$&ta to=$&t3
+meas tran t_reset when half=0 fall=1 from=$&tc to=$&t4
 meas tran rise_x find v(vrail) at=t_release
 meas tran fall_x find v(vrail) at=t_reset
 let fall_v = fall_x

@@ -54,7 +54,7 @@ def test_magic_names():
 
 
 def test_body_to_substrate_dropped_and_coupling_split():
-    text, _, _, bodies, moved, removed = pex.convert(BAR, BAR_EXT, BAR_MAGIC)
+    text, _, _, bodies, moved, removed, _ = pex.convert(BAR, BAR_EXT, BAR_MAGIC)
     lines = text.splitlines()
     assert bodies == 1
     assert removed == pytest.approx(8e-15) and moved == pytest.approx(2e-15)
@@ -85,3 +85,26 @@ def test_devices_out_of_line_fail():
 
 def test_missing_extraction_fails(tmp_path):
     assert pex.main(["brokaw", "--source", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
+
+
+CHAIN = """.subckt divider VRAIL VSS TAPL
+X1 VSS n1 VSS rhigh l=8.35u w=1u b=0
+X2 n1 n2 VSS rhigh l=8.35u w=1u b=0
+X3 n2 TAPL VSS rhigh l=8.35u w=1u b=0
+X4 TAPL VRAIL VSS rhigh l=8.35u w=1u b=0
+X5 TAPL VRAIL VSS rppd l=50u w=0.5u b=0
+Cw1 n1 VRAIL 4e-15
+Cw2 n2 n1 1e-15
+.ends
+"""
+
+
+def test_series_bars_merged_up_to_a_port():
+    lines, merged = pex.merge_series(CHAIN.splitlines())
+    resistors = [line for line in lines if line.startswith("X")]
+    assert merged == 2
+    assert "X1 VSS TAPL VSS rhigh l=25.05u w=1u b=0" in resistors
+    assert "X4 TAPL VRAIL VSS rhigh l=8.35u w=1u b=0" in resistors
+    assert "X5 TAPL VRAIL VSS rppd l=50u w=0.5u b=0" in resistors
+    assert "Cw1_0 VSS VRAIL 2e-15" in lines and "Cw1_1 TAPL VRAIL 2e-15" in lines
+    assert not any(" n1 " in f" {line} " or " n2 " in f" {line} " for line in lines)

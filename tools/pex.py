@@ -151,7 +151,95 @@ def convert(text, ext_text="", magic_spice=""):
             moved += share * len(pairs)
             continue
         out.append(line)
-    return "\n".join(out) + "\n", kept, dropped, len(owners), moved, removed
+    out, merged = merge_series(out)
+    return "\n".join(out) + "\n", kept, dropped, len(owners), moved, removed, merged
+
+
+def merge_series(lines):
+    """Join resistor bars whose shared net reaches nothing but their own ends.
+
+    The merged device has the summed length, as the schematic has. It loses
+    the two heads of each joint, 0.25% to 0.9% of a bar over the corners,
+    alike in every merged run, so the string's ratios move by under 0.02%.
+    The joint's capacitance goes half to each end of the merged device.
+    """
+    ports = set()
+    uses, ends = {}, {}
+    devices = {}
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if line.lower().startswith(".subckt"):
+            ports.update(fields[2:])
+        if not fields or fields[0][:1] not in "xX":
+            continue
+        names = [field for field in fields[1:] if "=" not in field]
+        for net in names[:-1]:
+            uses[net] = uses.get(net, 0) + 1
+        if names[-1].lower() in RESISTORS:
+            params = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+            if params.get("b", "0") != "0":
+                continue
+            devices[index] = fields
+            for net in fields[1:3]:
+                ends.setdefault(net, []).append(index)
+
+    def kind(fields):
+        params = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+        return fields[3], fields[4].lower(), params.get("w")
+
+    joints = {
+        net: pair for net, pair in ends.items()
+        if net not in ports and uses.get(net) == 2 and len(pair) == 2
+        and pair[0] != pair[1] and kind(devices[pair[0]]) == kind(devices[pair[1]])
+    }
+
+    # walk each chain from an end that is no joint
+    chains, seen = [], set()
+    for start, fields in devices.items():
+        if start in seen:
+            continue
+        free = [net for net in fields[1:3] if net not in joints]
+        if not free and start not in seen:
+            continue
+        chain, nets, device, entry = [start], [free[0]], start, free[0]
+        seen.add(start)
+        while True:
+            fields = devices[device]
+            exit_net = fields[2] if fields[1] == entry else fields[1]
+            nets.append(exit_net)
+            if exit_net not in joints:
+                break
+            device = [other for other in joints[exit_net] if other != device][0]
+            chain.append(device)
+            seen.add(device)
+            entry = exit_net
+        if len(chain) > 1:
+            chains.append((chain, nets))
+
+    moved_to = {}
+    for chain, nets in chains:
+        head = devices[chain[0]]
+        length = sum(float(dict(field.lower().split("=", 1) for field in devices[index] if "=" in field)["l"].rstrip("u"))
+                     for index in chain)
+        rest = [field for field in head[5:] if not field.lower().startswith("l=")]
+        lines[chain[0]] = " ".join([head[0], nets[0], nets[-1], head[3], head[4], f"l={length:.6g}u"] + rest)
+        for index in chain[1:]:
+            lines[index] = ""
+        for net in nets[1:-1]:
+            moved_to[net] = (nets[0], nets[-1])
+
+    out = []
+    for line in lines:
+        parts = line.split()
+        if line.startswith("C") and len(parts) >= 4 and (parts[1] in moved_to or parts[2] in moved_to):
+            value = float(parts[3])
+            sides = [moved_to.get(net, (net,)) for net in parts[1:3]]
+            pairs = [(a, b) for a in sides[0] for b in sides[1] if a != b]
+            share = value / (len(sides[0]) * len(sides[1]))
+            out.extend(f"{parts[0]}_{n} {a} {b} {share:.6g}" for n, (a, b) in enumerate(pairs))
+        elif line:
+            out.append(line)
+    return out, sum(len(chain) - 1 for chain, _ in chains)
 
 
 def magic_files(cell, source):
@@ -175,14 +263,15 @@ def main(argv=None):
     for cell in arguments.cells:
         try:
             text = (pathlib.Path(arguments.source) / f"{cell}.spice").read_text()
-            netlist, kept, dropped, bodies, moved, removed = convert(text, *magic_files(cell, arguments.ext))
+            netlist, kept, dropped, bodies, moved, removed, merged = convert(text, *magic_files(cell, arguments.ext))
         except (OSError, NetlistError, KeyError, ValueError) as error:
             print(f"pex: {cell}: {error}", file=sys.stderr)
             return 1
         (out / f"{cell}.spice").write_text(netlist)
         print(f"pex: {cell}: {kept} npn13G2 with selft=0, {dropped} shorted dummies left out, "
               f"{bodies} resistor bodies: {removed * 1e15:.0f} fF to the substrate dropped "
-              f"(in the resistor model), {moved * 1e15:.0f} fF of coupling moved to their terminals")
+              f"(in the resistor model), {moved * 1e15:.0f} fF of coupling moved to their terminals, "
+              f"{merged} joints of series bars merged")
     return 0
 
 

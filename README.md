@@ -149,7 +149,7 @@ and the highest voltage across any terminal pair of an sg13_hv device
 | notch | +10 dBm, 10 uA load, from 2.70 V, a 2 us carrier notch at 1 us | rail_min_v, rail_peak_v, nrst_dip_ratio |
 | rf_0dbm | multiplier, rail capacitor, divider and limiter, with the Brokaw comparator and hysteresis stage as a 1.40 Mohm resistor; 0 dBm, 10 uA load, from 2.70 V, 2500 cycles | rail_v, once settled to 2 mV/us |
 | ramp_fast, ramp_slow | rail ramp 0 to 2.5 V in 10 us and 1 ms through 1 kohm, 10 uA load | releases, nrst_ratio_max, start_v |
-| threshold | rail from 0 V, then 0.2 mV/us through each threshold, 10 ohm source | fall_v, hyst_mv |
+| threshold | rail from 0 V to 1.90 V, a coarse pass at 5 mV/us to find both crossings, then 0.2 mV/us through each from 40 mV before it, in one transient; 10 ohm source | fall_v, hyst_mv |
 | quiescent | rail held at 2.5 V | iq_ua |
 | limiter_loop | divider, rail capacitor and limiter fed by a current, loop broken at the shunt gate (double injection) | pm_deg, clamp_reset_v |
 | clamp | whole macro fed by a current ramped from 10 uA | clamp_released_v |
