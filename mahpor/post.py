@@ -21,6 +21,11 @@ def _signal(waves, name):
         raise waveform.WaveformError(f"stress.raw holds no {name}") from None
 
 
+def _level(ratio):
+    # NRST a few uV below VSS would print as -0.0000
+    return f"{round(ratio, 4) + 0.0:.4f}"
+
+
 def stress_figures(folder, waves):
     with open(os.path.join(folder, "devices.lst")) as handle:
         found = stress.devices(handle.read())
@@ -40,7 +45,7 @@ def bench_figures(kind, arguments, waves):
         return []
     time = _signal(waves, "time")
     rail = _signal(waves, RAIL)
-    if kind in ("ramp", "powerup"):
+    if kind in ("ramp", "powerup", "weak_feed"):
         nrst = _signal(waves, NRST)
         lines = [f"releases = {waveform.releases(time, rail, nrst)}"]
         if kind == "ramp":
@@ -48,6 +53,16 @@ def bench_figures(kind, arguments, waves):
             start = waveform.start_voltage(time, rail, _signal(waves, arguments.bias))
             lines += [f"nrst_ratio_max = {ratio:.4f}", f"start_v = {start:.4f}"]
         return lines
+    if kind == "fall":
+        time, (rail, nrst) = waveform.after(time, (rail, _signal(waves, NRST)), arguments.fall_start)
+        count = waveform.assertions(time, rail, nrst)
+        ratio = waveform.reset_window_max(time, rail, nrst, delay=arguments.window_delay)
+        return [f"asserts = {count}", f"nrst_ratio_max = {_level(ratio)}"]
+    if kind == "repower":
+        time, (rail, nrst) = waveform.after(time, (rail, _signal(waves, NRST)), arguments.hold_start)
+        count = waveform.releases(time, rail, nrst)
+        ratio = waveform.reset_ratio_max(time, rail, nrst)
+        return [f"releases = {count}", f"nrst_ratio_max = {_level(ratio)}"]
     if kind == "rf_0dbm":
         value, slope = waveform.settled_rail(time, rail)
         return [f"rail_v = {value:.4f}", f"drift over the last microsecond {slope * 1e-3:.3f} mV/us"]
@@ -62,15 +77,23 @@ def bench_figures(kind, arguments, waves):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mahpor.post")
-    parser.add_argument("kind", choices=["stress", "ramp", "powerup", "rf_0dbm", "rf_10dbm", "notch"])
+    parser.add_argument("kind", choices=["stress", "ramp", "powerup", "weak_feed", "fall", "repower",
+                                         "rf_0dbm", "rf_10dbm", "notch"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--bias", default="v(xdut.xbrk.nbias)")
     parser.add_argument("--notch-start", type=float, default=None)
+    parser.add_argument("--fall-start", type=float, default=None)
+    parser.add_argument("--window-delay", type=float, default=0.0)
+    parser.add_argument("--hold-start", type=float, default=None)
     arguments = parser.parse_args(argv)
     if not arguments.dir:
         parser.error("no run folder: set SIGNOFF_DIR or give --dir")
     if arguments.kind == "notch" and arguments.notch_start is None:
         parser.error("notch needs --notch-start")
+    if arguments.kind == "fall" and arguments.fall_start is None:
+        parser.error("fall needs --fall-start")
+    if arguments.kind == "repower" and arguments.hold_start is None:
+        parser.error("repower needs --hold-start")
     try:
         waves = rawfile.read(os.path.join(arguments.dir, "stress.raw"))
         lines = stress_figures(arguments.dir, waves)

@@ -6,7 +6,7 @@ CARRIER_HZ = 915e6
 DEFINED_RAIL_V = 1.0      # below this rail nothing is defined
 LOWEST_FALL_V = 1.92      # lowest falling threshold the specification allows
 RESET_LOW_RATIO = 0.1
-EDGE_RAIL_V = 0.05       # rail travel allowed during the release edge
+EDGE_TIME = 0.5e-6       # longest release edge; a slower climb of NRST is a fault
 
 
 class WaveformError(ValueError):
@@ -86,14 +86,14 @@ def release_index(rail, nrst):
     return int(candidates[0]) if candidates.size else None
 
 
-def reset_ratio_max(time, rail, nrst, edge_rail=EDGE_RAIL_V):
+def reset_ratio_max(time, rail, nrst, edge_time=EDGE_TIME):
     """Highest NRST over rail from the rail's first 1.0 V up to the release.
 
     The release edge itself is left out: it runs from where NRST over rail
-    last started to climb before its rise through 10%, provided the rail
-    moves by less than edge_rail during the edge. A slower rise is no edge, and the
-    reset level is then read up to the release. With no release the whole
-    run counts.
+    last started to climb before its rise through 10%, and must fit within
+    edge_time before the release. A slower rise is no edge, and the reset
+    level is then read up to the release. With no release the whole run
+    counts.
     """
     time, (rail, nrst) = _check(time, rail, nrst)
     defined = np.flatnonzero(rail >= DEFINED_RAIL_V)
@@ -109,15 +109,85 @@ def reset_ratio_max(time, rail, nrst, edge_rail=EDGE_RAIL_V):
         low = np.flatnonzero(ratio[first:end] <= RESET_LOW_RATIO)
         if low.size:
             edge_start = first + low[-1] + 1
-            if rail[end] - rail[edge_start] < edge_rail:
+            if time[end] - time[edge_start] < edge_time:
                 # walk back to where the ratio started to climb
                 while (edge_start > first + 1 and ratio[edge_start - 1] > ratio[edge_start - 2]
-                       and rail[end] - rail[edge_start - 1] < edge_rail):
+                       and time[end] - time[edge_start - 1] < edge_time):
                     edge_start -= 1
                 end = edge_start
     # a reset already released at 1.0 V leaves only that point
     end = max(end, first + 1)
     return float(np.max(nrst[first:end] / rail[first:end]))
+
+
+def after(time, signals, start):
+    """The samples from start on, for a bench whose figures cover part of a run."""
+    time, signals = _check(time, *signals)
+    if not time[0] <= start < time[-1]:
+        raise WaveformError(f"the run does not span {start * 1e6:.3f} us")
+    keep = time >= start
+    if np.count_nonzero(keep) < 2:
+        raise WaveformError("too few points after the start")
+    return time[keep], [signal[keep] for signal in signals]
+
+
+def assertions(time, rail, nrst):
+    """Count the assertions of an active-low reset on a falling rail.
+
+    The run must start released, with NRST at or above 90% of a rail of at
+    least 1.0 V. An assertion is a fall of NRST through half the rail while
+    the rail is at or above 1.0 V. A dip below 90% of the rail that recovers
+    to 90% without reaching half counts as one, and once NRST has been below
+    10% of the rail, every rise above 10% counts as another.
+    """
+    time, (rail, nrst) = _check(time, rail, nrst)
+    if rail[0] < DEFINED_RAIL_V or nrst[0] < 0.9 * rail[0]:
+        raise WaveformError("reset is not released where the run starts")
+
+    count = 0
+    state = "high"
+    for index in np.flatnonzero(rail >= DEFINED_RAIL_V):
+        level, span = nrst[index], rail[index]
+        if state in ("high", "dip", "middle") and level < span / 2:
+            count += 1
+            state = "falling"
+        elif state == "high" and level < 0.9 * span:
+            state = "dip"
+        elif state == "dip" and level >= 0.9 * span:
+            count += 1
+            state = "high"
+        elif state == "falling":
+            if level < RESET_LOW_RATIO * span:
+                state = "low"
+            elif level > span / 2:
+                state = "middle"
+        elif state == "low" and level > RESET_LOW_RATIO * span:
+            count += 1
+            state = "glitch"
+        elif state == "glitch" and level < RESET_LOW_RATIO * span:
+            state = "low"
+    return count
+
+
+def fall_crossing(time, rail, level):
+    """Time at which the rail first falls through level, interpolated."""
+    below = np.flatnonzero((rail[:-1] >= level) & (rail[1:] < level))
+    if below.size == 0:
+        raise WaveformError(f"the rail never falls through {level} V")
+    index = below[0]
+    share = (rail[index] - level) / (rail[index] - rail[index + 1])
+    return float(time[index] + share * (time[index + 1] - time[index]))
+
+
+def reset_window_max(time, rail, nrst, delay=0.0, top=LOWEST_FALL_V, bottom=DEFINED_RAIL_V):
+    """Highest NRST over rail wherever the rail is from top down to bottom,
+    from delay after the rail first falls through top to the end of the run."""
+    time, (rail, nrst) = _check(time, rail, nrst)
+    begin = fall_crossing(time, rail, top) + delay
+    window = (time >= begin) & (rail <= top) & (rail >= bottom)
+    if not np.any(window):
+        raise WaveformError("no point of the run lies in the reset window")
+    return float(np.max(nrst[window] / rail[window]))
 
 
 def start_voltage(time, rail, bias, final_rail=2.5, tolerance=0.05):

@@ -1,44 +1,59 @@
 .subckt hysteresis VRAIL VSS OUTP OUTN HYSG NRST
 
 * LOADS OF THE SECOND STAGE
-XMPDP OUTP OUTP VRAIL VRAIL sg13_hv_pmos w=2u l=4u ; long for matching at 0.15 uA
-XMPDN OUTN OUTN VRAIL VRAIL sg13_hv_pmos w=2u l=4u
+XMPDP OUTP OUTP VRAIL VRAIL sg13_hv_pmos w=1u l=1.5u ; unit finger of every PMOS mirror below
+XMPDN OUTN OUTN VRAIL VRAIL sg13_hv_pmos w=1u l=1.5u
 
 * GAIN STAGE
-* The reset side pulls y up through one mirror and the release side pulls it down through two.
-* A comparator that wakes with both currents large therefore lands in reset.
-XMPY y OUTN VRAIL VRAIL sg13_hv_pmos w=2u l=4u ; 1:1 copy of the reset-side current
-XMPX x OUTP VRAIL VRAIL sg13_hv_pmos w=2u l=4u ; 1:1 copy of the release-side current
-XMNX x x VSS VSS sg13_hv_nmos w=4u l=4u ; long for matching
-XMNY y x VSS VSS sg13_hv_nmos w=4u l=4u
+* Every mirror is 1.5 um long, so that y reaches the trigger within about 0.3 us of the
+* comparator's crossing on a rail falling at 0.25 V/us. At 4 um it took 0.9 us.
+* A comparator that wakes with both currents large lands in reset, because the release
+* side pulls y down through two mirrors.
+XMPY y OUTN VRAIL VRAIL sg13_hv_pmos w=5u l=1.5u ng=5 ; five units of the reset-side current
+XMPX x OUTP VRAIL VRAIL sg13_hv_pmos w=2u l=1.5u ng=2 ; two units, so x turns off fast
+XMNX x x VSS VSS sg13_hv_nmos w=4u l=1.5u ng=2
+XMNY y x VSS VSS sg13_hv_nmos w=10u l=1.5u ng=5 ; 2:5, balances MPY at equal currents
 
 * With no current in OUTP and OUTN the mirrors leak alike, and this off device tips y high.
 XMPL y VRAIL VRAIL VRAIL sg13_hv_pmos w=4u l=0.5u ; off, leaks more than MNY
-XCYL VRAIL y cap_cmim w=5u l=5u ; holds y at the rail on a fast ramp
 
 * SCHMITT TRIGGER
-XMS1 s1 y VRAIL VRAIL sg13_hv_pmos w=1u l=1u ; small, it loads y and switches once a ramp
+* MSL caps the trigger's current near 0.1 uA. A weak feed leaves only a few uA over the
+* macro's draw at the rising threshold, and a larger crowbar while y passes through the
+* window held the rail below the flip.
+XMSL sl VSS VRAIL VRAIL sg13_hv_pmos w=0.5u l=40u ; current limit of the pull-up side
+XMS1 s1 y sl VRAIL sg13_hv_pmos w=1u l=1u
 XMS2 z y s1 VRAIL sg13_hv_pmos w=1u l=1u
-XMS3 z y s3 VSS sg13_hv_nmos w=1u l=1u
-XMS4 s3 y VSS VSS sg13_hv_nmos w=1u l=1u
+XMS4 z y VSS VSS sg13_hv_nmos w=2u l=0.5u ; single device, trips at one threshold above VSS
 XMS5 s1 z VSS VRAIL sg13_hv_pmos w=0.5u l=1u ; feedback sets the trigger window
-XMS6 s3 z VRAIL VSS sg13_hv_nmos w=0.5u l=1u
-XCZ z VSS cap_cmim w=5u l=5u ; holds z low on a fast ramp
+XCZ z VSS cap_cmim w=2u l=2u ; holds z low on a fast ramp, small enough for MS4 to pull down fast
 
 * HYSTERESIS SWITCH DRIVE
-XMPH HYSG z VRAIL VRAIL sg13_hv_pmos w=1u l=0.5u ; drives only the switch gate and the reset driver
-XMNH HYSG z VSS VSS sg13_hv_nmos w=1u l=0.5u
+* MNH is weak and MPH wide, so that HYSG stays near the rail while the rail is held at a
+* few hundred mV after a brown-out, and MNR holds NRST low on the way back up.
+XMPH HYSG z VRAIL VRAIL sg13_hv_pmos w=4u l=0.5u
+XMNH HYSG z hl VSS sg13_hv_nmos w=0.5u l=2u
+XMNHL hl VRAIL VSS VSS sg13_hv_nmos w=0.5u l=20u ; about 1 uA, the crowbar of this inverter
 XCHU VRAIL HYSG cap_cmim w=8u l=8u ; HYSG must follow a fast rail, or MPR would lift NRST near 0.7 V
 
+* HYSG's edge reaches the Brokaw's tap through the switch gate and pulls the comparator
+* back for about 0.1 us, which flipped the trigger back once on a weak feed. XCHP puts the
+* same edge on OUTP with the opposite sign, and it speeds both flips.
+XCHP HYSG OUTP cap_cmim w=3u l=3u ; 14 fF
+
 * RESET DRIVER
-XMPR NRST HYSG VRAIL VRAIL sg13_hv_pmos w=2u l=0.5u ; lifts 100 fF of pin load well inside a microsecond
-XMNR NRST HYSG VSS VSS sg13_hv_nmos w=4u l=0.5u ; wider than MPR, holds NRST low from 0.5 V
+XMPRL rl VSS VRAIL VRAIL sg13_hv_pmos w=0.5u l=10u ; about 1 uA, the crowbar of the driver on a weak feed
+XMPR NRST HYSG rl VRAIL sg13_hv_pmos w=2u l=0.5u
+XMNR NRST HYSG VSS VSS sg13_hv_nmos w=4u l=0.5u ; holds NRST low from 0.5 V
 
 * WIRE AND WELL LOADS
 XCY y VSS cparasitic c=3f ; estimated from the planned routes
 XCX x VSS cparasitic c=2f
+XCS sl VSS cparasitic c=1f
+XCHL hl VSS cparasitic c=1f
+XCRL rl VSS cparasitic c=2f
 XCZP z VSS cparasitic c=3f
 XCH HYSG VSS cparasitic c=10f
 XCN NRST VSS cparasitic c=10f
-XCW VRAIL VSS cparasitic c=12f ; n-well of the PMOS to substrate
+XCW VRAIL VSS cparasitic c=14f ; n-well of the PMOS to substrate
 .ends

@@ -1,0 +1,28 @@
+repower
+.include ../spice/mahpor.sp
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1
+
+* RAIL
+* Up to 2.5 V and held, down at 0.25 V/us to 0.3 V and held for 20 us, so
+* that the internal nodes settle where a partial discharge leaves them, then
+* back up to 2.5 V in 10 us.
+Vrail source 0 PWL(0 0 10u 2.5 20u 2.5 28.8u 0.3 48.8u 0.3 58.8u 2.5 64u 2.5)
+Rsource source VRAIL 1k
+Rload VRAIL 0 250k
+
+* MACRO
+Rantp ANTP 0 200
+Rantn ANTN 0 200
+Cnrst NRST 0 100f
+xdut ANTP ANTN VRAIL NRST 0 mahpor
+
+.control
+listing e > devices.lst
+shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
+source saves.ctl
+save $stress_saves v(vrail) v(nrst)
+tran 10n 64u 0 0.1u uic
+rusage time
+write stress.raw
+.endc
+.end
