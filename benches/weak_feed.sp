@@ -22,7 +22,7 @@ listing e > devices.lst
 shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail) v(nrst)
-tran 0.1u 420u 0 0.5u uic
+tran 0.1u 420u 0 0.2u uic
 rusage time
 write stress.raw
 .endc

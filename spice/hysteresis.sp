@@ -9,10 +9,10 @@ XMPDN OUTN OUTN VRAIL VRAIL sg13_hv_pmos w=1u l=1.5u
 * comparator's crossing on a rail falling at 0.25 V/us. At 4 um it took 0.9 us.
 * A comparator that wakes with both currents large lands in reset, because the release
 * side pulls y down through two mirrors.
-XMPY y OUTN VRAIL VRAIL sg13_hv_pmos w=5u l=1.5u ng=5 ; five units of the reset-side current
-XMPX x OUTP VRAIL VRAIL sg13_hv_pmos w=2u l=1.5u ng=2 ; two units, so x turns off fast
-XMNX x x VSS VSS sg13_hv_nmos w=4u l=1.5u ng=2
-XMNY y x VSS VSS sg13_hv_nmos w=10u l=1.5u ng=5 ; 2:5, balances MPY at equal currents
+XMPY y OUTN VRAIL VRAIL sg13_hv_pmos w=4u l=1.5u ng=4 ; four units; more draw too much near balance on a weak feed
+XMPX x OUTP VRAIL VRAIL sg13_hv_pmos w=1u l=1.5u ; one unit of the release-side current
+XMNX x x VSS VSS sg13_hv_nmos w=2u l=1.5u
+XMNY y x VSS VSS sg13_hv_nmos w=8u l=1.5u ng=4 ; 1:4, balances MPY at equal currents
 
 * With no current in OUTP and OUTN the mirrors leak alike, and this off device tips y high.
 XMPL y VRAIL VRAIL VRAIL sg13_hv_pmos w=4u l=0.5u ; off, leaks more than MNY
@@ -22,8 +22,8 @@ XMPL y VRAIL VRAIL VRAIL sg13_hv_pmos w=4u l=0.5u ; off, leaks more than MNY
 * macro's draw at the rising threshold, and a larger crowbar while y passes through the
 * window held the rail below the flip.
 XMSL sl VSS VRAIL VRAIL sg13_hv_pmos w=0.5u l=40u ; current limit of the pull-up side
-XMS1 s1 y sl VRAIL sg13_hv_pmos w=1u l=1u
-XMS2 z y s1 VRAIL sg13_hv_pmos w=1u l=1u
+XMS1 s1 y sl VRAIL sg13_hv_pmos w=0.5u l=1u ; narrow, little load on y
+XMS2 z y s1 VRAIL sg13_hv_pmos w=0.5u l=1u
 XMS4 z y VSS VSS sg13_hv_nmos w=2u l=0.5u ; single device, trips at one threshold above VSS
 XMS5 s1 z VSS VRAIL sg13_hv_pmos w=0.5u l=1u ; feedback sets the trigger window
 XCZ z VSS cap_cmim w=2u l=2u ; holds z low on a fast ramp, small enough for MS4 to pull down fast
@@ -39,7 +39,7 @@ XCHU VRAIL HYSG cap_cmim w=8u l=8u ; HYSG must follow a fast rail, or MPR would 
 * HYSG's edge reaches the Brokaw's tap through the switch gate and pulls the comparator
 * back for about 0.1 us, which flipped the trigger back once on a weak feed. XCHP puts the
 * same edge on OUTP with the opposite sign, and it speeds both flips.
-XCHP HYSG OUTP cap_cmim w=3u l=3u ; 14 fF
+XCHP HYSG OUTP cap_cmim w=2u l=2u ; 6 fF, a larger one stalled the solver at the flip of a 1 ms ramp
 
 * RESET DRIVER
 XMPRL rl VSS VRAIL VRAIL sg13_hv_pmos w=0.5u l=10u ; about 1 uA, the crowbar of the driver on a weak feed

@@ -1,5 +1,7 @@
 import shutil
 
+import pytest
+
 import numpy as np
 
 from conftest import CASES, release_case, write_raw
@@ -39,3 +41,47 @@ def test_missing_net_prints_nothing(tmp_path, capsys):
 def test_missing_files_fail(tmp_path, capsys):
     assert post.main(["powerup", "--dir", str(tmp_path)]) == 1
     assert " = " not in capsys.readouterr().out
+
+
+def _fall_folder(tmp_path, name):
+    time, rail, nrst = release_case(name, step_us=0.005)
+    write_raw(tmp_path / "stress.raw", ["time", "v(vrail)", "v(nrst)", "v(gate)", "v(mid)", "v(coll)", "v(coll2)", "v(emit)", "v(base)"],
+              np.column_stack([time, rail, nrst, rail / 2, rail / 2, rail * 0.4, rail * 0.3, rail * 0.1, rail * 0.2]))
+    shutil.copy(CASES / "listing_small.lst", tmp_path / "devices.lst")
+    return tmp_path
+
+
+def _figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+
+
+def test_fall_figures(tmp_path, capsys):
+    folder = _fall_folder(tmp_path, "fall_glitch_after")
+    assert post.main(["fall", "--dir", str(folder), "--fall-start", "1e-6"]) == 0
+    lines = _figures(capsys)
+    assert lines["asserts"] == "2"
+    assert abs(float(lines["nrst_ratio_max"]) - 0.5 / 1.4875) < 3e-3
+
+
+def test_fall_starting_in_reset_fails(tmp_path, capsys):
+    folder = _fall_folder(tmp_path, "fall_clean")
+    assert post.main(["fall", "--dir", str(folder), "--fall-start", "5e-6"]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_fall_needs_its_start(tmp_path):
+    with pytest.raises(SystemExit):
+        post.main(["fall", "--dir", str(tmp_path)])
+
+
+def test_repower_figures(tmp_path, capsys):
+    time_us = np.arange(0, 40, 0.005)
+    rail = np.interp(time_us, [0, 10, 12, 20, 30, 40], [2.5, 2.5, 0.3, 0.3, 2.5, 2.5])
+    nrst = np.where((time_us > 28) | (time_us < 10), rail, np.where(time_us > 20, 0.03 * rail, 0.0))
+    write_raw(tmp_path / "stress.raw", ["time", "v(vrail)", "v(nrst)", "v(gate)", "v(mid)", "v(coll)", "v(coll2)", "v(emit)", "v(base)"],
+              np.column_stack([time_us * 1e-6, rail, nrst, rail / 2, rail / 2, rail * 0.4, rail * 0.3, rail * 0.1, rail * 0.2]))
+    shutil.copy(CASES / "listing_small.lst", tmp_path / "devices.lst")
+    assert post.main(["repower", "--dir", str(tmp_path), "--hold-start", "12e-6"]) == 0
+    lines = _figures(capsys)
+    assert lines["releases"] == "1"
+    assert abs(float(lines["nrst_ratio_max"]) - 0.03) < 1e-3

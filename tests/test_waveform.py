@@ -147,3 +147,106 @@ def test_notch_run_after_start_fails():
         waveform.notch(time, rail, nrst, notch_start=5e-6)
     with pytest.raises(waveform.WaveformError):
         waveform.notch(time, rail, nrst[:-1], notch_start=0.8e-6)
+
+
+# RESET LEVEL BEFORE A SLOW RELEASE
+def test_reset_ratio_reads_a_slow_creep_before_release():
+    time = np.linspace(0, 1e-3, 100001)
+    rail = 2.5 * time / 1e-3
+    creep = np.clip((rail - 2.04) / 0.04, 0, 1)
+    nrst = np.where(rail < 2.08, rail * (0.05 + 0.45 * creep), rail)
+    assert waveform.reset_ratio_max(time, rail, nrst) == pytest.approx(0.5, abs=0.01)
+
+
+# ASSERTIONS ON A FALLING RAIL
+@pytest.mark.parametrize("name, expected", [
+    ("fall_clean", 1),
+    ("fall_late", 1),
+    ("fall_glitch_after", 2),
+    ("fall_dip_before", 2),
+    ("fall_none", 0),
+])
+def test_assertion_count(name, expected):
+    assert waveform.assertions(*release_case(name)) == expected
+
+
+def test_assertion_count_needs_a_released_start():
+    time, rail, nrst = release_case("fall_clean")
+    with pytest.raises(waveform.WaveformError):
+        waveform.assertions(time, rail, np.zeros_like(rail))
+
+
+def test_assertion_count_swapped_signals_differs():
+    time, rail, nrst = release_case("fall_clean")
+    assert waveform.assertions(time, nrst, rail) != 1
+
+
+@pytest.mark.parametrize("mangle", ["nan", "short", "backwards"])
+def test_assertion_count_rejects_garbled_input(mangle):
+    time, rail, nrst = release_case("fall_clean")
+    if mangle == "nan":
+        nrst = nrst.copy()
+        nrst[1500] = np.nan
+    elif mangle == "short":
+        rail = rail[:-1]
+    else:
+        time = time[::-1]
+    with pytest.raises(waveform.WaveformError):
+        waveform.assertions(time, rail, nrst)
+
+
+# RESET LEVEL ON A FALLING RAIL
+def test_reset_window_known_levels():
+    clean = waveform.reset_window_max(*release_case("fall_clean"))
+    late = waveform.reset_window_max(*release_case("fall_late"))
+    glitch = waveform.reset_window_max(*release_case("fall_glitch_after"))
+    assert clean == pytest.approx(0.04 * (1 - 0.02 / 5.7) / 1.92, abs=1e-3)
+    assert late == pytest.approx(1.0, abs=1e-3)
+    assert glitch == pytest.approx(0.5 / 1.4875, abs=2e-3)
+
+
+def test_reset_window_delay():
+    time, rail, nrst = release_case("fall_fast_late")
+    assert waveform.reset_window_max(time, rail, nrst, delay=1e-6) == pytest.approx(0.02, abs=1e-3)
+    assert waveform.reset_window_max(time, rail, nrst) == pytest.approx(1.0, abs=1e-3)
+
+
+def _two_bumps(first, second):
+    time = np.linspace(0, 10e-6, 10001)
+    rail = 2.5 - 0.15e6 * time
+    nrst = np.zeros_like(time)
+    for start, height in ((4.8e-6, first), (6.8e-6, second)):
+        bump = (time > start) & (time < start + 0.1e-6)
+        nrst[bump] = height * rail[bump]
+    return time, rail, nrst
+
+
+def test_reset_window_picks_the_highest_in_both_orders():
+    for first, second in ((0.1, 0.3), (0.3, 0.1)):
+        time, rail, nrst = _two_bumps(first, second)
+        nrst[time < 1e-6] = rail[time < 1e-6]
+        assert waveform.reset_window_max(time, rail, nrst) == pytest.approx(0.3)
+
+
+def test_reset_window_bumps_outside_the_window_do_not_count():
+    time = np.linspace(0, 10e-6, 10001)
+    rail = np.clip(2.5 - 0.25e6 * time, 0.2, None)
+    nrst = np.where((time < 1.9e-6) | (time > 7e-6), rail, 0.0)
+    assert waveform.reset_window_max(time, rail, nrst) == pytest.approx(0.0)
+
+
+def test_reset_window_needs_a_fall_and_a_window():
+    time, rail, nrst = release_case("release_clean")
+    with pytest.raises(waveform.WaveformError):
+        waveform.reset_window_max(time, rail, nrst)
+    time, rail, nrst = release_case("fall_fast_late")
+    with pytest.raises(waveform.WaveformError):
+        waveform.reset_window_max(time, rail, nrst, delay=10e-6)
+
+
+def test_after_needs_the_start_inside_the_run():
+    time, rail, nrst = release_case("fall_clean")
+    kept, (rail_after, _) = waveform.after(time, (rail, nrst), 2e-6)
+    assert kept[0] == pytest.approx(2e-6) and rail_after[0] == pytest.approx(2.5)
+    with pytest.raises(waveform.WaveformError):
+        waveform.after(time, (rail, nrst), 20e-6)
