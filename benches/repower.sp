@@ -3,10 +3,10 @@ repower
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1
 
 * RAIL
-* Up to 2.5 V and held, down at 0.25 V/us to 0.3 V and held for 20 us, so
+* Up to 2.5 V and held, down at 0.5 V/us to 0.3 V and held for 10 us, so
 * that the internal nodes settle where a partial discharge leaves them, then
 * back up to 2.5 V in 10 us.
-Vrail source 0 PWL(0 0 10u 2.5 20u 2.5 28.8u 0.3 48.8u 0.3 58.8u 2.5 64u 2.5)
+Vrail source 0 PWL(0 0 10u 2.5 12u 2.5 16.4u 0.3 26.4u 0.3 36.4u 2.5 39u 2.5)
 Rsource source VRAIL 1k
 Rload VRAIL 0 250k
 
@@ -21,7 +21,7 @@ listing e > devices.lst
 shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail) v(nrst)
-tran 10n 64u 0 0.1u uic
+tran 10n 39u 0 0.2u uic
 rusage time
 write stress.raw
 .endc
