@@ -26,7 +26,10 @@ XMS1 s1 y sl VRAIL sg13_hv_pmos w=0.5u l=1u ; narrow, little load on y
 XMS2 z y s1 VRAIL sg13_hv_pmos w=0.5u l=1u
 XMS4 z y VSS VSS sg13_hv_nmos w=2u l=0.5u ; single device, trips at one threshold above VSS
 XMS5 s1 z VSS VRAIL sg13_hv_pmos w=0.5u l=1u ; feedback sets the trigger window
-XCZ z VSS cap_cmim w=2u l=2u ; holds z low on a fast ramp, small enough for MS4 to pull down fast
+* Release filter. XCZ is charged only through MSL's 0.1 uA and discharged at once by MS4,
+* so a release must persist for about 1.5 us before HYSG falls, while assertion stays
+* immediate. The comparator chatters for up to 1.5 us as it wakes on a 10 us ramp at ss_cold.
+XCZ z VSS cap_cmim w=16u l=16u ; 0.38 pF
 
 * HYSTERESIS SWITCH DRIVE
 * MNH is weak and MPH wide, so that HYSG stays near the rail while the rail is held at a
