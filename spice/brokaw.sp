@@ -226,7 +226,7 @@ XRLB_46 rlb_45 lb VSS rppd w=0.5u l=50u
 
 * Q2 has 224 more units of collector junction than Q1. This capacitor gives c1 the same
 * displacement current on a rising rail, which would otherwise read as a low tap.
-XCC1 c1 VSS cap_cmim w=15u l=15u ; 0.34 pF, 224 units at 1.5 fF
+XCC1 c1 VSS cap_cmim w=20u l=20u ; 0.6 pF, more than the 0.34 pF of 224 units, so a falling rail reads low and asserts early; the hysteresis stage filters the opposite error on a rising rail
 
 * REFERENCE BIAS
 XMPB1 pb pb VRAIL VRAIL sg13_hv_pmos w=2u l=4u ; long for output resistance

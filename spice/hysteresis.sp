@@ -9,10 +9,12 @@ XMPDN OUTN OUTN VRAIL VRAIL sg13_hv_pmos w=1u l=1.5u
 * comparator's crossing on a rail falling at 0.25 V/us. At 4 um it took 0.9 us.
 * A comparator that wakes with both currents large lands in reset, because the release
 * side pulls y down through two mirrors.
-XMPY y OUTN VRAIL VRAIL sg13_hv_pmos w=4u l=1.5u ng=4 ; four units; more draw too much near balance on a weak feed
+* At balance the pair below draws twice the second stage's half current, and more than
+* about 0.3 uA at the rising threshold held the weak feed's rail there at ff_hot.
+XMPY y OUTN VRAIL VRAIL sg13_hv_pmos w=1u l=1.5u ; one unit, as MPDN
 XMPX x OUTP VRAIL VRAIL sg13_hv_pmos w=1u l=1.5u ; one unit of the release-side current
 XMNX x x VSS VSS sg13_hv_nmos w=2u l=1.5u
-XMNY y x VSS VSS sg13_hv_nmos w=8u l=1.5u ng=4 ; 1:4, balances MPY at equal currents
+XMNY y x VSS VSS sg13_hv_nmos w=2u l=1.5u ; balances MPY at equal currents
 
 * With no current in OUTP and OUTN the mirrors leak alike, and this off device tips y high.
 XMPL y VRAIL VRAIL VRAIL sg13_hv_pmos w=4u l=0.5u ; off, leaks more than MNY
