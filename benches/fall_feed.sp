@@ -1,6 +1,6 @@
 fall_feed
 .include ../spice/mahpor.sp
-.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1 klu
 
 * FEED
 * The multiplier at 0 dBm as its Norton equivalent, 86 uA behind 180 kohm. The

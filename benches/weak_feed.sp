@@ -2,7 +2,7 @@ weak_feed
 .include ../spice/mahpor.sp
 
 * First-order gear and 10 pA of absolute tolerance, as in the threshold bench
-.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1 klu
 
 * WEAK FEED
 * 5.5 V through 220 kohm against a 240 kohm load leaves about 3.6 uA over the
