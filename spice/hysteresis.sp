@@ -1,8 +1,8 @@
 .subckt hysteresis VRAIL VSS OUTP OUTN HYSG NRST
 
 * LOADS OF THE SECOND STAGE
-XMPDP OUTP OUTP VRAIL VRAIL sg13_hv_pmos w=1u l=1.5u ; unit finger of every PMOS mirror below
-XMPDN OUTN OUTN VRAIL VRAIL sg13_hv_pmos w=1u l=1.5u
+XMPDP OUTP OUTP VRAIL VRAIL sg13_hv_pmos w=4u l=1.5u ng=4 ; four fingers in every mirror device, for matching
+XMPDN OUTN OUTN VRAIL VRAIL sg13_hv_pmos w=4u l=1.5u ng=4
 
 * GAIN STAGE
 * Every mirror is 1.5 um long, so that y reaches the trigger within about 0.3 us of the
@@ -11,10 +11,10 @@ XMPDN OUTN OUTN VRAIL VRAIL sg13_hv_pmos w=1u l=1.5u
 * side pulls y down through two mirrors.
 * At balance the pair below draws twice the second stage's half current, and more than
 * about 0.3 uA at the rising threshold held the weak feed's rail there at ff_hot.
-XMPY y OUTN VRAIL VRAIL sg13_hv_pmos w=1u l=1.5u ; one unit, as MPDN
-XMPX x OUTP VRAIL VRAIL sg13_hv_pmos w=1u l=1.5u ; one unit of the release-side current
-XMNX x x VSS VSS sg13_hv_nmos w=2u l=1.5u
-XMNY y x VSS VSS sg13_hv_nmos w=2u l=1.5u ; balances MPY at equal currents
+XMPY y OUTN VRAIL VRAIL sg13_hv_pmos w=4u l=1.5u ng=4 ; 1:1, as MPDN
+XMPX x OUTP VRAIL VRAIL sg13_hv_pmos w=4u l=1.5u ng=4 ; 1:1, as MPDP
+XMNX x x VSS VSS sg13_hv_nmos w=8u l=1.5u ng=4
+XMNY y x VSS VSS sg13_hv_nmos w=8u l=1.5u ng=4 ; balances MPY at equal currents
 
 * With no current in OUTP and OUTN the mirrors leak alike, and this off device tips y high.
 XMPL y VRAIL VRAIL VRAIL sg13_hv_pmos w=4u l=0.5u ; off, leaks more than MNY
