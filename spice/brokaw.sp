@@ -84,8 +84,8 @@ XRLA VRAIL la VSS rppd w=0.5u l=2300u ; 46 bars make 1.2 Mohm, 0.45 V at the tri
 
 XRLB VRAIL lb VSS rppd w=0.5u l=2300u
 
-* Q2 has 224 more units of collector junction than Q1. This capacitor gives c1 the same
-* displacement current on a rising rail, which would otherwise read as a low tap.
+* Q2 has 224 more units of collector junction than Q1. This capacitor gives c1 more than
+* the same displacement current, so a moving rail reads low.
 XCC1 c1 VSS cap_cmim w=20u l=20u ; 0.6 pF, more than the 0.34 pF of 224 units, so a falling rail reads low and asserts early; the hysteresis stage filters the opposite error on a rising rail
 
 * REFERENCE BIAS
