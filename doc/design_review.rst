@@ -170,8 +170,8 @@ Review of the first cut
 -----------------------
 
 The landed first cut was reviewed again, by reading and by runs outside the
-project. The findings stand as listed below. None is fixed in the tree yet;
-each is entered in signoff/pending under the key named.
+project. Each finding is fixed with the row that shows it, or entered in
+signoff/pending under the key named.
 
 .. list-table::
    :header-rows: 1
@@ -199,9 +199,10 @@ each is entered in signoff/pending under the key named.
      - Reset hangs at the rising threshold on a weak feed (5.5 V through
        220 kohm, 240 kohm load): the rail stops at 2.088 V (tt).
      - serious
-     - The hysteresis stage's current at the flip must stay far below what a
-       weak feed leaves over. Not in the tree.
-     - Listed as weak_feed.
+     - Fixed. The trigger is limited near 0.1 uA, the HYSG inverter and the
+       reset driver to about 1 uA, and the gain stage's mirrors are 1:1.
+       The rail rises through at 2.078 to 2.105 V.
+     - Row weak_feed (bench weak_feed), one release at every corner.
    * - R2-3
      - powerup stops at 2.75 V, so hv_powerup reads its stop value.
      - serious
@@ -219,8 +220,15 @@ each is entered in signoff/pending under the key named.
      - Reset asserts late on a falling rail: at 0.25 V/us at 1.26 V
        (ss_cold).
      - serious
-     - Falling-rail benches with rows at every corner. Not in the tree.
-     - Listed as fall.
+     - XCC1 at 20 um makes a moving rail read low, the gain stage's mirrors
+       are 1.5 um long, and a release filter in the trigger keeps the rising
+       ramps to one release. Assertion at 2.02 to 2.03 V on the 0.25 V/us
+       fall and on the feed stop at every corner. On the 1 V/us fall at
+       ss_cold NRST reaches 10% of the rail 1.73 us after the rail passes
+       1.92 V, 0.73 us late, because the reference bias dips as the rail
+       falls.
+     - Rows fall_ramp, fall_feed and fall_fast (met except
+       reset_low_fall_fast at ss_cold, pending).
    * - R2-6
      - CI does not fit its budget: about 17,000 CPU-seconds.
      - serious
@@ -231,12 +239,13 @@ each is entered in signoff/pending under the key named.
      - NRST floats after a partial discharge: 0.43 of the rail at 1.0 V
        (ss_cold) on the way back up.
      - serious
-     - A re-power bench with the reset rows. Not in the tree.
-     - Listed as repower.
+     - Fixed. MNH is weak and MPH wide, so HYSG stays near the rail at a
+       few hundred mV and MNR holds NRST low from 0.5 V.
+     - Rows of bench repower, met at every corner.
    * - small
      - reset_ratio_max ignores up to 50 mV of rail before the release.
      - minor
-     - Not changed yet.
+     - Fixed. It now leaves out only a release edge shorter than 0.5 us.
      - Unit tests of mahpor/waveform.py.
    * - small
      - The post drops vce and hv figures already computed when the rail has

@@ -92,6 +92,28 @@ Stalled threshold run
    shunt on every node also ran it, but moved the threshold by 2 to 5 mV, so
    neither was kept.
 
+Stall at the trigger's flip
+   Seen: with Q2 as 32 units of eight emitters, 3 to 10 of 40 threshold runs
+   at ss_cold and ff_hot stopped with "timestep too small" at an NRST flip,
+   over every solver setting tried, and 3 of 48 two-pass threshold runs
+   (ff_hot and ss_cold) did the same. The message names the first npn of the
+   instance list whichever it is. At the stall the Schmitt trigger's feedback
+   node s3 and its output z were moving and no step converged down to 1e-18 s.
+   Cause: the trigger's inner feedback nodes (s1 and s3) carried no estimated
+   wire load, only the junctions, so its regenerative loop had almost no
+   capacitance. Fix: 2 fF on each, which ran all three failing samples
+   through, then 48 of 48 at ff_hot and ss_cold with no stall. The reworked
+   trigger keeps the load on s1.
+
+Q2 as 32 units of eight emitters
+   The kit draws one Is mismatch per npn13G2 instance whatever its Nx, so Q2
+   as 32 units of Nx = 8 costs about 28% more threshold sigma than 256 single
+   units, by the budget's formula. It cut a carrier cycle of the whole macro
+   by about 30%, and it is the form the core is drawn in. The solver stalls
+   that first came with it were the trigger's (above), and the three releases
+   on the 10 us ramp at ss_cold are gone with the release filter of the
+   hysteresis stage.
+
 Threshold spread at ff_hot with N = 16
    Seen: the 40-run set at ff_hot gave a mean of 1.987 V and a sigma of
    23.5 mV, so mean minus 3 sigma was 1.917 V, 3 mV under the window. The
@@ -105,6 +127,43 @@ Trim step
    a unit moves the threshold by only 9.3 mV, not 20 mV. A 20 mV step there
    needs about 90 units, which moves the clamp out of its window. Open,
    and listed under the trim.
+
+Start-up chatter released reset on the 10 us ramp
+   Seen: with Q2 as 32 eight-emitter units and XCC1 at 15 um, ramp_fast
+   released three times at ss_cold (first at a 1.51 V rail) and twice at tt.
+   Cause: the comparator's output stays wrong for up to 1.5 us as it wakes.
+   Fix: the trigger's output z is charged only through MSL's 0.1 uA into
+   0.38 pF and discharged at once by MS4, so a release must persist about
+   1.5 us (release at 10.4 us at tt), while assertion stays immediate.
+
+Late assertion on a falling rail
+   Seen: on the 0.25 V/us fall the first cut asserted at 1.705 V (tt) and
+   1.258 V (ss_cold); with the new stage and 256 single Q2 units, at 1.905 to
+   1.913 V at tt. Cause: the collectors' displacement currents kept the
+   comparator released on a falling rail, and the gain stage's 4 um mirrors
+   took 0.9 us to move y. Fix: XCC1 at 20 um, so a moving rail reads low (the
+   release filter absorbs the opposite error on a rising rail), and 1.5 um
+   mirrors. Assertion is now at 2.02 to 2.03 V at every corner.
+
+Reset held at the rising threshold on a weak feed
+   Seen: fed from 5.5 V through 220 kohm with a 240 kohm load, the rail
+   stopped at 2.088 V (tt) with reset asserted, and at 2.087 V at ff_hot
+   after the first repair. Cause: the hysteresis stage drew 3.6 uA (then the
+   1:4 gain stage 1.2 uA) while its nodes passed mid-rail, and the feed
+   leaves about 0.3 uA over the macro's 6.5 uA at 105 C. Fix: MSL caps the
+   trigger near 0.1 uA, the reset driver and HYSG inverter have 1 uA limits,
+   and the gain stage's mirrors are 1:1. weak_feed now releases once at every
+   corner.
+
+Single-finger 1:1 mirrors widened the threshold spread
+   Seen: five tt samples gave 1.900 to 2.094 V. Fix: four fingers in every
+   mirror device of the gain stage, which halves its mismatch.
+
+NRST floating after a partial discharge
+   Seen: with the rail held at 0.3 V after a brown-out, NRST sat at 0.42 V,
+   and at ss_cold it was 0.43 of the rail at 1.0 V on the way back up. Fix:
+   MNH is weak and MPH wide, so HYSG stays near the rail at a few hundred mV
+   and MNR holds NRST low from 0.5 V. repower meets its rows at every corner.
 
 Limiter
 -------
@@ -186,21 +245,6 @@ Changes tried and taken back
 These were built and run in scratch copies of the tree (``signoff sim
 signoff/mahpor.toml BENCH --corner CORNER``, schematic unless named) and are
 not in the tree. Each is kept here with what it showed.
-
-Q2 as 32 units of eight emitters
-   Seen: the kit draws one Is mismatch per npn13G2 instance whatever its Nx,
-   so Q2 as 32 units of Nx = 8 costs about 28% more threshold sigma than 256
-   single units, and it cut a 50-cycle carrier run of the whole macro by
-   about 30%. Five ff_hot samples gave a sigma near 24 mV. The 10 us ramp
-   then released three times at ss_cold (and twice or three times at tt with
-   the balance capacitor at 11.7 to 15 um), and the threshold bench stalled
-   with "timestep too small" in a Brokaw npn in 3 to 10 of 40 runs at ss_cold
-   and ff_hot, at the flips and as the bias started, over every solver
-   setting tried (first or second order gear, 0.5 or 2 us steps, KLU, a
-   1e-15 S shunt on every node, a 60 us start). The balance capacitor XCC1
-   pulls two ways there: 6 to 8 um gave one release at every corner but
-   asserted reset late on a 0.25 V/us fall, and 15 um did the reverse. Taken
-   back to 256 single units. Open under ci_time.
 
 Vertical PNP in every multiplier diode
    Seen: with the kit's pnpMPA on each anode (and the PSP drain junction

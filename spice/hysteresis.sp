@@ -55,6 +55,7 @@ XMNR NRST HYSG VSS VSS sg13_hv_nmos w=4u l=0.5u ; holds NRST low from 0.5 V
 XCY y VSS cparasitic c=3f ; estimated from the planned routes
 XCX x VSS cparasitic c=2f
 XCS sl VSS cparasitic c=1f
+XCS1 s1 VSS cparasitic c=2f ; with no load here the solver stalled at the trigger's flip
 XCHL hl VSS cparasitic c=1f
 XCRL rl VSS cparasitic c=2f
 XCZP z VSS cparasitic c=3f
