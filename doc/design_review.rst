@@ -188,8 +188,9 @@ signoff/pending under the key named.
        0 dBm, 180 kohm) the rail peaks at 3.68 to 3.84 V at +10 dBm.
      - fatal
      - A fast proportional gate drive referenced to the rail, with the
-       comparator's integrator setting its knee inside a bounded range. Not
-       in the tree. The 3.5 mA step of the first cut is about ten times what
+       comparator's integrator setting its knee inside a bounded range. Built
+       and run on the Norton bench, but not in the tree, because it still
+       settles in up to 4.6 us (design notes). The 3.5 mA step of the first cut is about ten times what
        the multiplier can push at +10 dBm, so limiter benches on the Norton
        equivalent replace it, and 3.5 mA stays the DC clamp's rating
        (clamp_released).
@@ -232,8 +233,11 @@ signoff/pending under the key named.
    * - R2-6
      - CI does not fit its budget: about 17,000 CPU-seconds.
      - serious
-     - The budget is 11,000 CPU-seconds. Q2 built from eight-emitter units was
-       tried and taken back (design notes).
+     - The budget is 11,000 CPU-seconds. Q2 is now 32 units of eight emitters
+       (the drawn form), every run of series resistor bars is one device in
+       the schematic and in the extracted netlist, and the threshold bench
+       finds both crossings with a coarse pass before its slow windows.
+       Measured CPU is in the README; the budget is not yet held.
      - CPU table in the README; listed as ci_time.
    * - R2-7
      - NRST floats after a partial discharge: 0.43 of the rail at 1.0 V

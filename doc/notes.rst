@@ -165,6 +165,21 @@ NRST floating after a partial discharge
    MNH is weak and MPH wide, so HYSG stays near the rail at a few hundred mV
    and MNR holds NRST low from 0.5 V. repower meets its rows at every corner.
 
+Falling rails on the extracted core
+   Seen: with the drawn core's extracted netlist in the macro, NRST was still
+   at the rail when the rail passed 1.92 V on the 0.25 V/us fall and on the
+   feed stop (1.018 and 1.020 of the rail at tt and ss_cold), and at ss_cold
+   the 0.5 V/us fall of repower and the 1 V/us fall of fall_fast did not
+   assert at all. The schematic core met every one of them except fall_fast
+   at ss_cold. Cause: the layout runs c2 beside the emitter nets (109 fF to
+   e1 and e2, against 15 fF from c1), so a falling rail pulls c2 down with
+   the emitters, the opposite of what XCC1 is there for; and at ss_cold the
+   reference bias's ngate dips as the rail drops, which starves the second
+   stage for microseconds. Fix, in part: XCC1 from 20 to 26 um (1.0 pF), which
+   meets the 0.25 V/us fall and the feed stop again. The fast falls at ss_cold
+   wait for a bias that holds on a falling rail, or a layout that keeps c2
+   away from the emitters.
+
 Limiter
 -------
 
@@ -245,6 +260,20 @@ Changes tried and taken back
 These were built and run in scratch copies of the tree (``signoff sim
 signoff/mahpor.toml BENCH --corner CORNER``, schematic unless named) and are
 not in the tree. Each is kept here with what it showed.
+
+Limiter redesign on the Norton bench
+   A rail-referenced PMOS drive with a ceiling copied from the drive and a
+   start-up hold released on the ratio of the comparator's collector
+   currents was built and run on the multiplier's Norton equivalent (work
+   branch, not in the tree). +10 dBm from 2.70 V peaked at 3.13 to 3.15 V and
+   settled within 20 mV in 0.43 to 1.73 us, a discharged start peaked at
+   2.96 to 2.99 V with no low state, the phase margin was 55 to 92 degrees
+   and the clamp with reset asserted 2.82 to 2.89 V. It stayed out because
+   the integrator still walks the rail to the clamp at the comparator's
+   0.13 uA/V: a discharged start settled in 3.5 to 4.6 us and the 0 to
+   +10 dBm step in 2.75 us at ss_cold, and a carrier run at tt that stops
+   only once settled used more than 50 CPU minutes. A smaller integrator
+   capacitor lost the 45 degrees at 10 uA when slow and cold.
 
 Vertical PNP in every multiplier diode
    Seen: with the kit's pnpMPA on each anode (and the PSP drain junction

@@ -510,8 +510,8 @@ def brokaw():
     x += 3.0
 
     # CAPACITORS
-    mim(cell, x + 2.0, row_y + 8.0, 20, risers, middle, "c1", "VSS")
-    mim(cell, x + 27.0, row_y + 8.0, 5, risers, middle, "q", "VSS")
+    mim(cell, x + 2.0, row_y + 8.0, 26, risers, middle, "c1", "VSS")
+    mim(cell, x + 33.0, row_y + 8.0, 5, risers, middle, "q", "VSS")
 
     # NPN ARRAY
     gap = 1.0

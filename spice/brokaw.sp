@@ -86,7 +86,7 @@ XRLB VRAIL lb VSS rppd w=0.5u l=2300u
 
 * Q2 has 224 more units of collector junction than Q1. This capacitor gives c1 more than
 * the same displacement current, so a moving rail reads low.
-XCC1 c1 VSS cap_cmim w=20u l=20u ; 0.6 pF, more than the 0.34 pF of 224 units, so a falling rail reads low and asserts early; the hysteresis stage filters the opposite error on a rising rail
+XCC1 c1 VSS cap_cmim w=26u l=26u ; 1.0 pF: 20 um asserted late on the extracted core, whose c2 couples 109 fF to the emitters
 
 * REFERENCE BIAS
 XMPB1 pb pb VRAIL VRAIL sg13_hv_pmos w=2u l=4u ; long for output resistance

@@ -151,12 +151,18 @@ and the highest voltage across any terminal pair of an sg13_hv device
 | ramp_fast, ramp_slow | rail ramp 0 to 2.5 V in 10 us and 1 ms through 1 kohm, 10 uA load | releases, nrst_ratio_max, start_v |
 | threshold | rail from 0 V to 1.90 V, a coarse pass at 5 mV/us to find both crossings, then 0.2 mV/us through each from 40 mV before it, in one transient; 10 ohm source | fall_v, hyst_mv |
 | quiescent | rail held at 2.5 V | iq_ua |
+| weak_feed | 5.5 V through 220 kohm, 240 kohm load, rising slowly through the threshold | releases |
+| fall_feed | the multiplier's Norton equivalent at 0 dBm (86 uA behind 180 kohm) with the 10 uA load, stopped once the rail is held | asserts, nrst_ratio_max |
+| fall_ramp | rail up to 2.5 V, then down to 0 V at 0.25 V/us | asserts, nrst_ratio_max |
+| fall_fast | rail up to 2.5 V, then down at 1 V/us to 1.5 V, held 5 us | asserts, nrst_ratio_max |
+| repower | rail up to 2.5 V, down at 0.5 V/us to 0.3 V, held 10 us, back up in 10 us | releases, nrst_ratio_max |
 | limiter_loop | divider, rail capacitor and limiter fed by a current, loop broken at the shunt gate (double injection) | pm_deg, clamp_reset_v |
 | clamp | whole macro fed by a current ramped from 10 uA | clamp_released_v |
 | halfwave | full-wave and half-wave multipliers at 0 dBm, each behind its own tuned inductor, rail held at 2.4 V | ratio |
 | stage | one multiplier diode forward and reverse | leak_ratio |
 | brokaw_trip | Brokaw core and hysteresis stage, tap swept at 1 mV/us | vb_v |
 | noise | divider, core and gain stage held at the falling threshold by a bench servo, .noise referred to the rail | vth_rms_mv |
+| core (signoff/core.toml) | drawn divider and Brokaw core, extracted, with the hysteresis stage as their load, rail through 100 ohm, slow triangle through both thresholds | fall_v |
 
 The noise bench's servo is made of ideal controlled sources with a pole near
 1e-10 Hz. It sits in the bench, outside the macro, and only sets the rail of
