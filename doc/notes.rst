@@ -178,7 +178,9 @@ Falling rails on the extracted core
    stage for microseconds. Fix, in part: XCC1 from 20 to 26 um (1.0 pF), which
    meets the 0.25 V/us fall and the feed stop again. The fast falls at ss_cold
    wait for a bias that holds on a falling rail, or a layout that keeps c2
-   away from the emitters.
+   away from the emitters. At 23 and 26 um the weak feed released three times
+   at ss_cold (at a 1.27 V rail, again at 2.10 V), while at 20 um it released
+   once at every corner, so that row is open with the falls kept.
 
 Limiter
 -------
