@@ -23,6 +23,7 @@ shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail) v(nrst)
 tran 20n 1.3m uic
+rusage time
 write stress.raw
 
 * SETTLED CLAMP

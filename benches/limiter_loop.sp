@@ -88,6 +88,7 @@ print fc pm_deg
 alter Rrelease 1T
 alter Rreset 1k
 op
+rusage time
 let clamp_reset_v = v(vrail)
 if clamp_reset_v < 2.5
   echo Error: the reset-state operating point is not at the clamp

@@ -17,128 +17,23 @@ XQA5 C1 TAPL E1 VSS npn13G2 selft=0 ; as XQA1
 XQA6 C1 TAPL E1 VSS npn13G2 selft=0 ; as XQA1
 XQA7 C1 TAPL E1 VSS npn13G2 selft=0 ; as XQA1
 XQA8 C1 TAPL E1 VSS npn13G2 selft=0 ; as XQA1
-XQB1 C2 TAPL E2 VSS npn13G2 selft=0 ; Q2 unit; 64 make the 1:8 ratio, 54 mV of delta Vbe
-XQB2 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB3 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB4 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB5 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB6 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB7 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB8 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB9 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB10 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB11 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB12 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB13 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB14 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB15 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB16 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB17 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB18 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB19 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB20 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB21 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB22 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB23 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB24 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB25 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB26 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB27 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB28 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB29 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB30 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB31 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB32 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB33 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB34 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB35 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB36 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB37 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB38 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB39 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB40 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB41 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB42 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB43 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB44 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB45 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB46 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB47 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB48 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB49 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB50 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB51 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB52 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB53 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB54 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB55 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB56 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB57 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB58 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB59 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB60 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB61 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB62 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB63 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
-XQB64 C2 TAPL E2 VSS npn13G2 selft=0 ; as XQB1
+XQB1 C2 TAPL E2 VSS npn13G2 Nx=8 selft=0 ; Q2 unit of eight emitters, eight of them for the 1:8 ratio and 54 mV of delta Vbe; one Is draw each, which costs clamp spread against 64 single units and a seventh of the solve time
+XQB2 C2 TAPL E2 VSS npn13G2 Nx=8 selft=0 ; as XQB1
+XQB3 C2 TAPL E2 VSS npn13G2 Nx=8 selft=0 ; as XQB1
+XQB4 C2 TAPL E2 VSS npn13G2 Nx=8 selft=0 ; as XQB1
+XQB5 C2 TAPL E2 VSS npn13G2 Nx=8 selft=0 ; as XQB1
+XQB6 C2 TAPL E2 VSS npn13G2 Nx=8 selft=0 ; as XQB1
+XQB7 C2 TAPL E2 VSS npn13G2 Nx=8 selft=0 ; as XQB1
+XQB8 C2 TAPL E2 VSS npn13G2 Nx=8 selft=0 ; as XQB1
 
 * EMITTER RESISTORS
-XR1_1 E2 R1N1 VSS rhigh w=1u l=20u ; R1 unit, 27 kohm; ten set 0.2 uA a side at the trip
-XR1_2 R1N1 R1N2 VSS rhigh w=1u l=20u ; as XR1_1
-XR1_3 R1N2 R1N3 VSS rhigh w=1u l=20u ; as XR1_1
-XR1_4 R1N3 R1N4 VSS rhigh w=1u l=20u ; as XR1_1
-XR1_5 R1N4 R1N5 VSS rhigh w=1u l=20u ; as XR1_1
-XR1_6 R1N5 R1N6 VSS rhigh w=1u l=20u ; as XR1_1
-XR1_7 R1N6 R1N7 VSS rhigh w=1u l=20u ; as XR1_1
-XR1_8 R1N7 R1N8 VSS rhigh w=1u l=20u ; as XR1_1
-XR1_9 R1N8 R1N9 VSS rhigh w=1u l=20u ; as XR1_1
-XR1_10 R1N9 E1 VSS rhigh w=1u l=20u ; as XR1_1
-XR2_1 E1 R2N1 VSS rhigh w=1u l=20u ; R2 unit; 41 set V_BL near 1.02 V
-XR2_2 R2N1 R2N2 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_3 R2N2 R2N3 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_4 R2N3 R2N4 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_5 R2N4 R2N5 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_6 R2N5 R2N6 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_7 R2N6 R2N7 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_8 R2N7 R2N8 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_9 R2N8 R2N9 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_10 R2N9 R2N10 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_11 R2N10 R2N11 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_12 R2N11 R2N12 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_13 R2N12 R2N13 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_14 R2N13 R2N14 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_15 R2N14 R2N15 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_16 R2N15 R2N16 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_17 R2N16 R2N17 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_18 R2N17 R2N18 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_19 R2N18 R2N19 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_20 R2N19 R2N20 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_21 R2N20 R2N21 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_22 R2N21 R2N22 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_23 R2N22 R2N23 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_24 R2N23 R2N24 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_25 R2N24 R2N25 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_26 R2N25 R2N26 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_27 R2N26 R2N27 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_28 R2N27 R2N28 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_29 R2N28 R2N29 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_30 R2N29 R2N30 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_31 R2N30 R2N31 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_32 R2N31 R2N32 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_33 R2N32 R2N33 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_34 R2N33 R2N34 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_35 R2N34 R2N35 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_36 R2N35 R2N36 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_37 R2N36 R2N37 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_38 R2N37 R2N38 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_39 R2N38 R2N39 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_40 R2N39 R2N40 VSS rhigh w=1u l=20u ; as XR2_1
-XR2_41 R2N40 VSS VSS rhigh w=1u l=20u ; as XR2_1
+XR1 E2 E1 VSS rhigh w=1u l=200u ; ten 20 um bars in one run, 270 kohm: 0.2 uA a side at the trip. One device, since the kit scales its mismatch with area
+XR2 E1 VSS VSS rhigh w=1u l=820u ; 41 of the same bars in one run; set V_BL near 1.02 V
 
 * CASCODES AND LOADS
 XMC1 D1 CASL C1 VSS sg13_hv_nmos w=2u l=1u ; holds Vce of Q1 near 0.8 V at the clamp
 XMC2 D2 CASL C2 VSS sg13_hv_nmos w=2u l=1u ; as XMC1
-XCBAL C1 VSS cap_cmim w=9.5u l=9.5u ; 0.14 pF, evens C1 against the 64-unit collector load on C2
+XCBAL C1 VSS cap_cmim w=9.5u l=9.5u ; 0.14 pF, evens C1 against the Q2 collector load on C2
 XMP1 D1 D1 VRAIL VRAIL sg13_hv_pmos w=2u l=2u ; long diode load, matches at 0.2 uA
 XMP2 D2 D2 VRAIL VRAIL sg13_hv_pmos w=2u l=2u ; as XMP1
 

@@ -108,3 +108,25 @@ def test_series_bars_merged_up_to_a_port():
     assert "X5 TAPL VRAIL VSS rppd l=50u w=0.5u b=0" in resistors
     assert "Cw1_0 VSS VRAIL 2e-15" in lines and "Cw1_1 TAPL VRAIL 2e-15" in lines
     assert not any(" n1 " in f" {line} " or " n2 " in f" {line} " for line in lines)
+
+
+def test_parallel_capacitors_summed_once_per_pair():
+    lines = pex.merge_parallel([
+        ".subckt a VSS e1 b",
+        "C1 VSS e1 2e-15",
+        "X1 e1 b VSS rhigh l=8u w=1u b=0",
+        "C2 e1 VSS 3f",
+        "C3 b e1 1e-16",
+        "C4 b b 5e-15",
+        ".ends",
+    ])
+    caps = [line.split()[1:] for line in lines if line.startswith("C")]
+    assert caps == [["VSS", "e1", "5e-15"], ["b", "e1", "1e-16"]]
+    assert lines[1].startswith("C1 ") and lines[3].startswith("C3 ")
+    assert lines[2].startswith("X1 ") and lines[-1] == ".ends"
+
+
+@pytest.mark.parametrize("garbled", ["C1 a b 2x", "C1 a b 2e-15 m=2", "C1 a b"])
+def test_garbled_capacitor_fails(garbled):
+    with pytest.raises(pex.NetlistError):
+        pex.merge_parallel([garbled])

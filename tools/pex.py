@@ -13,7 +13,12 @@ build/pex/CELL.spice with these changes:
   ohm resistor. Its capacitance to the substrate is already in the kit's
   resistor model (r3_cmc, ca and cp to the body terminal), so that part is
   dropped; its couplings to other nets are moved half to each terminal of the
-  resistor it belongs to.
+  resistor it belongs to;
+- series resistor bars are joined (merge_series) and the capacitors between
+  the same two nets summed into one (merge_parallel). Magic writes one
+  capacitor for each overlap and fringe it finds, so the Brokaw gave 2,551
+  capacitors between 81 pairs of nets: each costs the solver a stamp at
+  every step and says nothing the sum does not.
 """
 
 import argparse
@@ -152,6 +157,7 @@ def convert(text, ext_text="", magic_spice=""):
             continue
         out.append(line)
     out, merged = merge_series(out)
+    out = merge_parallel(out)
     return "\n".join(out) + "\n", kept, dropped, len(owners), moved, removed, merged
 
 
@@ -240,6 +246,50 @@ def merge_series(lines):
         elif line:
             out.append(line)
     return out, sum(len(chain) - 1 for chain, _ in chains)
+
+
+def _farads(text):
+    value = text.lower()
+    scale = 1.0
+    if value.endswith("f"):
+        value, scale = value[:-1], 1e-15
+    try:
+        return float(value) * scale
+    except ValueError:
+        raise NetlistError(f"capacitor value {text} not understood") from None
+
+
+def merge_parallel(lines):
+    """Sum the capacitors between each pair of nets into one, at the place of the first.
+
+    A capacitor with both ends on one net holds no charge and is left out.
+    """
+    total, count, first = {}, {}, {}
+    for index, line in enumerate(lines):
+        parts = line.split()
+        if not line.startswith("C"):
+            continue
+        if len(parts) != 4:
+            raise NetlistError(f"capacitor line not understood: {line}")
+        pair = tuple(sorted(parts[1:3]))
+        if pair[0] == pair[1]:
+            continue
+        first.setdefault(pair, index)
+        total[pair] = total.get(pair, 0.0) + _farads(parts[3])
+        count[pair] = count.get(pair, 0) + 1
+    at = {index: pair for pair, index in first.items()}
+    out = []
+    for index, line in enumerate(lines):
+        if not line.startswith("C"):
+            out.append(line)
+        elif index in at:
+            pair = at[index]
+            if count[pair] == 1:
+                out.append(line)
+            else:
+                name, a, b = line.split()[:3]
+                out.append(f"{name} {a} {b} {total[pair]:.6g}")
+    return out
 
 
 def magic_files(cell, source):
