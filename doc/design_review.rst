@@ -100,7 +100,9 @@ First review
    * - 9
      - A 1 + 8 limiter pair spreads the clamp by 0.28 V at 3 sigma.
      - minor
-     - The limiter pair has 8 + 64 units (second review, case 5).
+     - The limiter pair has 8 single units and 8 units of eight emitters
+       (8 and 8 Is draws; 64 single units on Q2 cost a third of a carrier
+       cycle, design notes).
      - A clamp mismatch row. Not built yet, listed under corners.
 
 Second review
@@ -153,8 +155,8 @@ Second review
    * - 5
      - Limiter mismatch exceeds the clamp window and is never sampled.
      - serious
-     - The limiter pair has 8 + 64 units. The mismatch row on the settled clamp
-       is not built yet.
+     - The limiter pair has 8 single units and 8 units of eight emitters. The
+       mismatch row on the settled clamp is not built yet.
      - Listed under corners.
    * - 6
      - Limiter stability is shown only without the external rail capacitor.
@@ -221,23 +223,26 @@ signoff/pending under the key named.
      - Reset asserts late on a falling rail: at 0.25 V/us at 1.26 V
        (ss_cold).
      - serious
-     - XCC1 at 20 um makes a moving rail read low, the gain stage's mirrors
+     - XCC1 (26 um for the extracted core) makes a moving rail read low, the gain stage's mirrors
        are 1.5 um long, and a release filter in the trigger keeps the rising
        ramps to one release. Assertion at 2.02 to 2.03 V on the 0.25 V/us
-       fall and on the feed stop at every corner. On the 1 V/us fall at
-       ss_cold NRST reaches 10% of the rail 1.73 us after the rail passes
-       1.92 V, 0.73 us late, because the reference bias dips as the rail
-       falls.
-     - Rows fall_ramp, fall_feed and fall_fast (met except
-       reset_low_fall_fast at ss_cold, pending).
+       fall and on the feed stop at every corner on the schematic core. On
+       the 1 V/us fall at ss_cold NRST reaches 10% of the rail 1.73 us after
+       the rail passes 1.92 V, 0.73 us late, because the reference bias dips
+       as the rail falls; on the extracted core it does not assert at
+       ss_cold.
+     - Rows fall_ramp, fall_feed and fall_fast (assert_fall_fast and
+       reset_low_fall_fast pending).
    * - R2-6
      - CI does not fit its budget: about 17,000 CPU-seconds.
      - serious
      - The budget is 11,000 CPU-seconds. Q2 is now 32 units of eight emitters
        (the drawn form), every run of series resistor bars is one device in
-       the schematic and in the extracted netlist, and the threshold bench
-       finds both crossings with a coarse pass before its slow windows.
-       Measured CPU is in the README; the budget is not yet held.
+       the schematic and in the extracted netlist, the extracted capacitors
+       between each pair of nets are summed into one, the limiter's Q2 is
+       eight units of eight emitters, and the threshold bench finds both
+       crossings with a coarse pass before its slow windows, at reltol 3e-4
+       with KLU. Measured CPU is in the README.
      - CPU table in the README; listed as ci_time.
    * - R2-7
      - NRST floats after a partial discharge: 0.43 of the rail at 1.0 V
@@ -245,7 +250,9 @@ signoff/pending under the key named.
      - serious
      - Fixed. MNH is weak and MPH wide, so HYSG stays near the rail at a
        few hundred mV and MNR holds NRST low from 0.5 V.
-     - Rows of bench repower, met at every corner.
+     - Rows of bench repower, met at every corner on the schematic core. On
+       the extracted core release_repower and reset_low_repower miss at
+       ss_cold (pending), for the bias dip of R2-5.
    * - small
      - reset_ratio_max ignores up to 50 mV of rail before the release.
      - minor

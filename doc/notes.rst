@@ -182,6 +182,27 @@ Falling rails on the extracted core
    at ss_cold (at a 1.27 V rail, again at 2.10 V), while at 20 um it released
    once at every corner, so that row is open with the falls kept.
 
+Power-up ended before the release at ff_hot
+   Seen: in CI's run of the monitor's repairs, powerup at ff_hot counted no
+   release. Cause: the release filter holds NRST low about 1.5 us after the
+   rail passes the rising threshold, and the run stopped as soon as the rail
+   passed 2.75 V, which at ff_hot comes first. Fix: the run stops only once
+   the rail is past 2.75 V and NRST past 1.5 V together. powerup at ff_hot
+   then released once, with the rail at 3.09 V at the stop, in 1,119 s of
+   CPU (extracted core).
+
+Threshold runs over their CPU budget
+   Seen: a threshold run on the extracted core took 20 s at tt, where the
+   budget is 5 s, and most of its 3,566 steps fell on the four flips and the
+   bias start, not on the slow windows (a largest step of 2 us instead of
+   0.5 us saved nothing). A DC sweep of the rail, which would cost about a
+   second, found no operating point: gmin and source stepping failed at
+   every point. Fix, in part: reltol 3e-4 and KLU, which moved the tt
+   thresholds by under 0.01 mV and brought a run to 10 to 25 s on a loaded
+   machine. The 40-run sets with it ran with no stall: 1.972 to 2.059 V at
+   ss_cold and 1.941 to 2.066 V at ff_hot (mean and 3 sigma, extracted
+   core), as before.
+
 Limiter
 -------
 
@@ -247,6 +268,28 @@ Ideal source inside the limiter
    Seen: the first cut carried a 0 V source at the shunt gate to break the
    loop. Fix: the shunt is a subcircuit of its own, and the loop bench breaks
    the loop between the two.
+
+Solve time of the limiter's comparator
+   Seen: with the limiter left out, the 0.6 us carrier run above took 133 s
+   against 199 s, so the limiter's 72 npn units and 51 resistor bars cost a
+   third of a carrier cycle of the whole macro. Fix: Q2 is eight units of
+   eight emitters (Nx = 8), and R1 and R2 are one device each, as in the
+   Brokaw. The run then took 124 s with the summed extracted capacitors.
+   clamp_released (2.930 to 3.107 V), clamp_reset (2.815 to 2.862 V) and the
+   phase margins (49 to 87 degrees) came out as before at the three corners,
+   from runs of clamp and limiter_loop. The price is a wider clamp spread,
+   with 8 Is draws on Q2 instead of 64; the 40-run clamp spread is not built
+   yet (listed under limiter_norton).
+
+Divergence in the notch
+   Seen: in the notch run at tt, 1.5 us into the notch with no carrier, the
+   antenna-side pump nodes of stages 1 to 4 grew apart by about half at
+   every 55 ps step from 0.28 V (n1 up, p1 down, without turning), until a
+   multiplier PMOS showed 7669 V and the rail swung between 0.09 and 3.3 V.
+   A passive antenna and pump cannot grow without a carrier, so this is a
+   solver or model fault, not yet found. Fix, in part: the post gives no
+   figure from any run with more than 50 V across a device (no bench drives
+   more than about 6 V), so the notch rows have none until it is found.
 
 Self-heating of the npn13G2 devices
    Seen: ramp_slow stopped at ss_cold with "timestep too small" in a limiter
@@ -315,6 +358,16 @@ Resistor bodies in the extracted netlist
    half to each terminal of its resistor (72 and 29 fF). signoff/core.toml
    simulates that netlist.
 
+Parallel capacitors in the extracted netlist
+   Seen: a 0.6 us run of rf_10dbm's deck (+10 dBm from a discharged rail, tt)
+   took 199 s of CPU with the extracted core, against 159 s with the
+   schematic core, in runs side by side on a shared machine. Cause: Magic
+   writes a capacitor for every overlap and fringe it finds, so the Brokaw
+   held 2,551 capacitors between only 81 pairs of nets and the divider 4,350
+   between 292, and each costs a stamp at every step. Fix: tools/pex.py sums
+   the capacitors between each pair of nets into one, which is exact. The
+   same run then took 168 s.
+
 Series bars as one device
    Seen: with the loads, R1 and R2 of the Brokaw written as 147 series bars and
    the divider as 200 units, the drawn core's schematic made a carrier cycle
@@ -324,6 +377,15 @@ Series bars as one device
    0.200%, four 50 um bars in series 0.220%, 12 samples), and LVS merges
    series bars, so each run between taps is one device of the summed length
    in the schematic, and the layout keeps the bars.
+
+Circuit fault in a drawn cell
+   Seen: the planted fault that netlisted the Brokaw's R1 a bar short made
+   brokaw_trip error instead of fail, once the Brokaw was simulated from its
+   layout. Cause: a patch to the schematic alone leaves the extraction and
+   the schematic apart, so LVS and the extracted netlist no longer agree.
+   Fix: the circuit fault now sits in the hysteresis stage, which is not
+   drawn (the reset pull-down's gate on VSS, caught by assert_fall_ramp),
+   and the layout fault stays in the divider.
 
 Corners
 -------

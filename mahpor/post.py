@@ -26,10 +26,19 @@ def _level(ratio):
     return f"{round(ratio, 4) + 0.0:.4f}"
 
 
+# No source in any bench drives more than about 6 V, so a terminal pair past
+# this has come from a solver that lost the solution, and no figure of the run
+# can stand.
+DIVERGED_V = 50.0
+
+
 def stress_figures(folder, waves):
     with open(os.path.join(folder, "devices.lst")) as handle:
         found = stress.devices(handle.read())
     vce, vce_device, hv, hv_device = stress.maxima(found, waves)
+    for value, device in ((vce, vce_device), (hv, hv_device)):
+        if value is not None and value > DIVERGED_V:
+            raise stress.StressError(f"{value:.0f} V across {device}: the solver diverged, so the run gives no figure")
     lines = []
     if vce is not None:
         lines.append(f"vce_max_v = {vce:.4f}")

@@ -85,3 +85,29 @@ def test_repower_figures(tmp_path, capsys):
     lines = _figures(capsys)
     assert lines["releases"] == "1"
     assert abs(float(lines["nrst_ratio_max"]) - 0.03) < 1e-3
+
+
+def _scaled_folder(tmp_path, scale):
+    time, rail, nrst = release_case("release_clean", step_us=0.01)
+    bias = 1e-7 * np.clip((rail - 1.0) / 0.5, 0, 1)
+    names = ["time", "v(vrail)", "v(nrst)", "v(xdut.xbrk.nbias)",
+             "v(gate)", "v(mid)", "v(coll)", "v(coll2)", "v(emit)", "v(base)"]
+    columns = [time, rail, nrst, bias, scale * rail, rail / 2, rail * 0.4, rail * 0.3, rail * 0.1, rail * 0.2]
+    write_raw(tmp_path / "stress.raw", names, np.column_stack(columns))
+    shutil.copy(CASES / "listing_small.lst", tmp_path / "devices.lst")
+    return tmp_path
+
+
+@pytest.mark.parametrize("scale, code", [(16.0, 0), (24.0, 1), (-24.0, 1)])
+def test_diverged_run_gives_no_figure(tmp_path, capsys, scale, code):
+    folder = _scaled_folder(tmp_path, scale)
+    assert post.main(["ramp", "--dir", str(folder)]) == code
+    out = capsys.readouterr()
+    if code:
+        assert " = " not in out.out and "diverged" in out.err
+    else:
+        assert float(_figures_from(out.out)["hv_max_v"]) > 30
+
+
+def _figures_from(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)

@@ -144,7 +144,7 @@ and the highest voltage across any terminal pair of an sg13_hv device
 
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
-| powerup | 0 dBm, 10 uA load, from a discharged rail until the rail passes 2.75 V (at most 5000 cycles) | releases |
+| powerup | 0 dBm, 10 uA load, from a discharged rail until the rail is past 2.75 V and reset has released (at most 5000 cycles) | releases |
 | rf_10dbm | +10 dBm with a 1 us envelope rise, no load, from a discharged rail, 3000 cycles | rail_peak_v, once peaked and settled |
 | notch | +10 dBm, 10 uA load, from 2.70 V, a 2 us carrier notch at 1 us | rail_min_v, rail_peak_v, nrst_dip_ratio |
 | rf_0dbm | multiplier, rail capacitor, divider and limiter, with the Brokaw comparator and hysteresis stage as a 1.40 Mohm resistor; 0 dBm, 10 uA load, from 2.70 V, 2500 cycles | rail_v, once settled to 2 mV/us |
