@@ -512,6 +512,7 @@ def brokaw():
     # CAPACITORS
     mim(cell, x + 2.0, row_y + 8.0, 26, risers, middle, "c1", "VSS")
     mim(cell, x + 33.0, row_y + 8.0, 5, risers, middle, "q", "VSS")
+    mim(cell, x + 43.0, row_y + 8.0, 30, risers, middle, "ngate", "VSS")
 
     # NPN ARRAY
     gap = 1.0

@@ -102,6 +102,10 @@ XRB_6 rb_5 rb_6 VSS rhigh w=1u l=42.5u
 XRB_7 rb_6 rb_7 VSS rhigh w=1u l=42.5u
 XRB_8 rb_7 VSS VSS rhigh w=1u l=42.5u
 
+* A falling rail pulls ngate down through the gate and wire capacitance of pb.
+* This capacitor holds ngate within 20 mV at 1 V/us, so the second stage keeps its tail.
+XCB ngate VSS cap_cmim w=30u l=30u ; 1.4 pF, 20 um let ngate dip 40 mV at ss_cold
+
 * START-UP
 * Node q starts at VSS, so MST feeds ngate until the bias mirror lifts q to the rail. No current flows once it is running.
 XMST ngate q VRAIL VRAIL sg13_hv_pmos w=0.5u l=4u ; weak, so the bias does not overshoot at start
