@@ -510,7 +510,7 @@ def brokaw():
     x += 3.0
 
     # CAPACITORS
-    mim(cell, x + 2.0, row_y + 8.0, 26, risers, middle, "c1", "VSS")
+    mim(cell, x + 2.0, row_y + 8.0, 23, risers, middle, "c1", "VSS")
     mim(cell, x + 33.0, row_y + 8.0, 5, risers, middle, "q", "VSS")
     mim(cell, x + 43.0, row_y + 8.0, 30, risers, middle, "ngate", "VSS")
 
@@ -520,7 +520,11 @@ def brokaw():
     swapped = [8 if nx == 1 else 1 for nx in pattern]
     array_y = row_y + 34.0
     row_pitch = 7.2 + 4.8 + 1.0
-    npn_nets = ["c1", "c2", "e1", "e2", "VSS", "TAPM"]
+    # Each collector track lies beside one emitter track, so a falling rail couples
+    # about equally into c1 and c2 (81 and 107 fF, against 15 and 109 fF with c2
+    # between c1 and the emitters). Stubs rise to the lower four tracks and fall
+    # from the row above to the upper two, so none of them overlap.
+    npn_nets = ["c1", "e1", "e2", "c2", "VSS", "TAPM"]
     rows = 10
     array_channels = [Channel(cell, array_y - 4.0 + row * row_pitch - 3.0, npn_nets) for row in range(rows + 1)]
     channels.extend(array_channels)

@@ -86,7 +86,7 @@ XRLB VRAIL lb VSS rppd w=0.5u l=2300u
 
 * Q2 has 224 more units of collector junction than Q1. This capacitor gives c1 more than
 * the same displacement current, so a moving rail reads low.
-XCC1 c1 VSS cap_cmim w=26u l=26u ; 1.0 pF: 20 um asserted late on the extracted core, whose c2 couples 109 fF to the emitters
+XCC1 c1 VSS cap_cmim w=23u l=23u ; 0.8 pF: 20 um asserted late on the 0.25 V/us fall and the feed stop, 26 um released the weak feed three times at ss_cold
 
 * REFERENCE BIAS
 XMPB1 pb pb VRAIL VRAIL sg13_hv_pmos w=2u l=4u ; long for output resistance
