@@ -86,7 +86,7 @@ XRLB VRAIL lb VSS rppd w=0.5u l=2300u
 
 * Q2 has 224 more units of collector junction than Q1. This capacitor gives c1 more than
 * the same displacement current, so a moving rail reads low.
-XCC1 c1 VSS cap_cmim w=23u l=23u ; 0.8 pF: 20 um asserted late on the 0.25 V/us fall and the feed stop, 26 um released the weak feed three times at ss_cold
+XCC1 c1 VSS cap_cmim w=23u l=23u ; 0.8 pF: at 21 um the feed stop asserted late, at 25 um the weak feed released three times (ss_cold)
 
 * REFERENCE BIAS
 XMPB1 pb pb VRAIL VRAIL sg13_hv_pmos w=2u l=4u ; long for output resistance
@@ -103,7 +103,7 @@ XRB_7 rb_6 rb_7 VSS rhigh w=1u l=42.5u
 XRB_8 rb_7 VSS VSS rhigh w=1u l=42.5u
 
 * A falling rail pulls ngate down through the gate and wire capacitance of pb.
-* This capacitor holds ngate within 20 mV at 1 V/us, so the second stage keeps its tail.
+* This capacitor holds ngate within 25 mV at 1 V/us and ss_cold, so the second stage keeps its tail.
 XCB ngate VSS cap_cmim w=30u l=30u ; 1.4 pF, 20 um let ngate dip 40 mV at ss_cold
 
 * START-UP
