@@ -86,7 +86,7 @@ XRLB VRAIL lb VSS rppd w=0.5u l=2300u
 
 * Q2 has 224 more units of collector junction than Q1. This capacitor gives c1 more than
 * the same displacement current, so a moving rail reads low.
-XCC1 c1 VSS cap_cmim w=23u l=23u ; 0.8 pF: at 21 um the feed stop asserted late, at 25 um the weak feed released three times (ss_cold)
+XCC1 c1 VSS cap_cmim w=23u l=23u ; 0.8 pF: at 21 um the feed stop asserted late, at 24 um the weak feed released three times (ss_cold)
 
 * REFERENCE BIAS
 XMPB1 pb pb VRAIL VRAIL sg13_hv_pmos w=2u l=4u ; long for output resistance
