@@ -223,16 +223,17 @@ signoff/pending under the key named.
      - Reset asserts late on a falling rail: at 0.25 V/us at 1.26 V
        (ss_cold).
      - serious
-     - XCC1 (26 um for the extracted core) makes a moving rail read low, the gain stage's mirrors
+     - XCC1 (23 um on the extracted core) makes a moving rail read low, XCB
+       holds the reference bias as the rail falls, the gain stage's mirrors
        are 1.5 um long, and a release filter in the trigger keeps the rising
        ramps to one release. Assertion at 2.02 to 2.03 V on the 0.25 V/us
        fall and on the feed stop at every corner on the schematic core. On
-       the 1 V/us fall at ss_cold NRST reaches 10% of the rail 1.73 us after
-       the rail passes 1.92 V, 0.73 us late, because the reference bias dips
-       as the rail falls; on the extracted core it does not assert at
-       ss_cold.
-     - Rows fall_ramp, fall_feed and fall_fast (assert_fall_fast and
-       reset_low_fall_fast pending).
+       the extracted core every fall asserts once at every corner, but on
+       the 1 V/us fall at ss_cold NRST is still at the rail 1 us after the
+       rail passes 1.92 V (about 0.7 us late), because the collectors slew
+       on the core's 0.1 to 0.2 uA.
+     - Rows fall_ramp, fall_feed and fall_fast (reset_low_fall_fast
+       pending).
    * - R2-6
      - CI does not fit its budget: about 17,000 CPU-seconds.
      - serious
@@ -250,9 +251,7 @@ signoff/pending under the key named.
      - serious
      - Fixed. MNH is weak and MPH wide, so HYSG stays near the rail at a
        few hundred mV and MNR holds NRST low from 0.5 V.
-     - Rows of bench repower, met at every corner on the schematic core. On
-       the extracted core release_repower and reset_low_repower miss at
-       ss_cold (pending), for the bias dip of R2-5.
+     - Rows of bench repower, met at every corner on the extracted core.
    * - small
      - reset_ratio_max ignores up to 50 mV of rail before the release.
      - minor

@@ -171,16 +171,37 @@ Falling rails on the extracted core
    feed stop (1.018 and 1.020 of the rail at tt and ss_cold), and at ss_cold
    the 0.5 V/us fall of repower and the 1 V/us fall of fall_fast did not
    assert at all. The schematic core met every one of them except fall_fast
-   at ss_cold. Cause: the layout runs c2 beside the emitter nets (109 fF to
-   e1 and e2, against 15 fF from c1), so a falling rail pulls c2 down with
-   the emitters, the opposite of what XCC1 is there for; and at ss_cold the
-   reference bias's ngate dips as the rail drops, which starves the second
-   stage for microseconds. Fix, in part: XCC1 from 20 to 26 um (1.0 pF), which
-   meets the 0.25 V/us fall and the feed stop again. The fast falls at ss_cold
-   wait for a bias that holds on a falling rail, or a layout that keeps c2
-   away from the emitters. At 23 and 26 um the weak feed released three times
-   at ss_cold (at a 1.27 V rail, again at 2.10 V), while at 20 um it released
-   once at every corner, so that row is open with the falls kept.
+   at ss_cold. Cause: the layout ran c2 between c1 and the emitter tracks
+   (109 fF to e1 and e2, against 15 fF from c1), so a falling rail pulled c2
+   down with the emitters, the opposite of what XCC1 is there for; and the
+   reference bias collapsed as the rail dropped (next note). XCC1 at 26 um
+   met the slow falls again, but then the weak feed released three times at
+   ss_cold. Fix: the array's tracks run c1, e1, e2, c2, so each collector
+   lies beside one emitter (81 fF on c1, 107 fF on c2), and XCC1 is 23 um.
+   Every falling-rail row and weak_feed then met at every corner except
+   reset_low_fall_fast at ss_cold (1.0175 of the rail, reset about 0.7 us
+   late). At ss_cold XCC1 passes only from 22 to 23 um: at 21 um the feed
+   stop asserted late, and at 24 and 25 um the weak feed released three
+   times. Mismatch was not run on that window.
+
+Bias collapse on a fast fall
+   Seen: on the extracted core at ss_cold, ngate fell from 0.61 to 0.48 V on
+   the 1 V/us fall and was still at 0.483 V 5 us after the rail had settled
+   at 1.5 V, so the second stage's tail was starved. Cause: ngate holds only
+   about 120 fF of its own, and the fall reaches it through pb (13.6 fF of
+   wire and MNB1's overlap), which cuts the mirror's current, and the
+   self-biased loop runs down. Fix: XCB, 1.4 pF from ngate to VSS, keeps the
+   dip near 24 mV. A 20 um capacitor left a 41 mV dip and the tail still
+   four times short.
+
+Late assertion on the 1 V/us fall at ss_cold
+   Seen: with the bias held, reset asserts on the 1 V/us fall at ss_cold,
+   but NRST is still at the rail 1 us after the rail passes 1.92 V. Cause:
+   la and lb both ride up to 0.19 V above the rail, CASM drops 0.86 V, and
+   c1 and c2 slew on the 0.1 to 0.2 uA of Q1 and Q2, so la less lb stays
+   near 10 mV for 0.8 us. 0.2 pF from CASM to the collectors changed
+   nothing. Open: it needs more core current at ss_cold or a faster gain
+   stage, listed as reset_low_fall_fast.
 
 Power-up ended before the release at ff_hot
    Seen: in CI's run of the monitor's repairs, powerup at ff_hot counted no
