@@ -22,7 +22,10 @@ listing e > devices.lst
 shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail) v(nrst)
-tran 20n 1.3m uic
+* A largest step of 0.2 us, because with none given ngspice holds every step
+* to the 20 ns print step. The settled clamps came out the same to 1 uV at
+* tt and ss_cold, in a sixth of the CPU. At 1 us with KLU ss_cold stalled.
+tran 20n 1.3m 0 0.2u uic
 rusage time
 write stress.raw
 

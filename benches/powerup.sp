@@ -19,8 +19,8 @@ RLOAD VRAIL 0 240k
 * RUN
 * Every node starts at 0 V (uic), so the rail is discharged. The run is at most
 * 5000 carrier cycles and stops once the rail has passed 2.75 V, well above the
-* rising threshold and below the clamp, and NRST has risen past 1.5 V (both
-* conditions at once). The release filter holds NRST low about 1.5 us after
+* rising threshold and below the clamp, and NRST has risen past 2.5 V (both
+* conditions at once), which is past half the rail, where a release counts. The release filter holds NRST low about 1.5 us after
 * the rail passes the rising threshold, so at ff_hot the rail reaches 2.75 V
 * first; a run that never releases goes to the end and counts no release. The step is left to the truncation error below
 * T/15. Trapezoidal steps would take 60% of the time, but they ring as the
@@ -31,7 +31,7 @@ listing e > devices.lst
 shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail) v(nrst)
-stop when v(vrail) > 2.75 when v(nrst) > 1.5
+stop when v(vrail) > 2.75 when v(nrst) > 2.5
 tran 54.6p 5.464u 0 72.9p uic
 rusage time
 write stress.raw

@@ -3,9 +3,8 @@ threshold
 
 * First-order gear and 10 pA of absolute tolerance: with trap or second-order gear
 * about one run in ten stalled in the npn models at the Schmitt flip. reltol 3e-4
-* and KLU moved the nominal tt thresholds by under 0.01 mV against reltol 1e-4 and
-* took about half the CPU, in runs side by side on the same machine.
-.options method=gear maxord=1 reltol=3e-4 abstol=1e-11 vntol=1e-5 num_threads=1 klu
+* stalled 3 runs of 120 at the slow fall's flip, which reltol 1e-4 runs through.
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1 klu
 
 * RAIL
 * Rewritten at each pause of the one transient below, so the mismatch sample and

@@ -242,8 +242,8 @@ signoff/pending under the key named.
        the schematic and in the extracted netlist, the extracted capacitors
        between each pair of nets are summed into one, the limiter's Q2 is
        eight units of eight emitters, and the threshold bench finds both
-       crossings with a coarse pass before its slow windows, at reltol 3e-4
-       with KLU. Measured CPU is in the README.
+       crossings with a coarse pass before its slow windows, with KLU.
+       Measured CPU is in the README.
      - CPU table in the README; listed as ci_time.
    * - R2-7
      - NRST floats after a partial discharge: 0.43 of the rail at 1.0 V

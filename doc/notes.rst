@@ -218,11 +218,13 @@ Threshold runs over their CPU budget
    bias start, not on the slow windows (a largest step of 2 us instead of
    0.5 us saved nothing). A DC sweep of the rail, which would cost about a
    second, found no operating point: gmin and source stepping failed at
-   every point. Fix, in part: reltol 3e-4 and KLU, which moved the tt
-   thresholds by under 0.01 mV and brought a run to 10 to 25 s on a loaded
-   machine. The 40-run sets with it ran with no stall: 1.972 to 2.059 V at
-   ss_cold and 1.941 to 2.066 V at ff_hot (mean and 3 sigma, extracted
-   core), as before.
+   every point. reltol 3e-4 moved the tt thresholds by under 0.01 mV and
+   halved the CPU, and ran the 40-run sets at ss_cold and ff_hot with no
+   stall before the bias capacitor came in; after it, CI's run of commit
+   b1ec683 stalled 3 of 120 runs at the slow fall's flip ("timestep too
+   small" in a Q2 unit), and reltol 1e-4 ran those three through (fall_v
+   2.008, 2.023 and 2.031 V). Fix, in part: reltol 1e-4 with KLU. The runs
+   stay over their budget, listed as ci_time.
 
 Limiter
 -------

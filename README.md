@@ -30,10 +30,12 @@ untrimmed.
 
 ## Results
 
-The macro is a first cut on transistors, simulated from the schematic. It
-powers up from the antenna at 0 dBm and releases reset once, its threshold,
-hysteresis, start-up, quiescent current and the limiter's loop stability meet
-their rows. The limiter does not yet hold the clamp at carrier speed, nor
+The macro is on kit transistors. The Brokaw core and the divider are drawn,
+and every bench simulates their extracted netlists, while the other blocks
+are simulated from the schematic. It powers up from the antenna at 0 dBm and
+releases reset once at every corner, and its threshold, hysteresis, start-up,
+falling-rail, re-power, weak-feed, quiescent current and the limiter's loop
+stability meet their rows, except reset_low_fall_fast at ss_cold. The limiter does not yet hold the clamp at carrier speed, nor
 within its window at 3.5 mA when slow and cold, so the RF rows on the rail are pending. Every
 figure not met, and every part of the specification not built yet, is listed
 in signoff/pending with its reason. The design review is in
@@ -203,7 +205,9 @@ through 100 ohm) on the extracted netlist that tools/pex.py writes from the
 sign-off's extraction. Magic gives each resistor body a net of its own
 whose capacitance to the substrate the kit's resistor model already holds,
 so pex.py drops that part and moves the body's couplings to the resistor's
-terminals (design notes).
+terminals (design notes). It also sums the capacitors that Magic writes
+between each pair of nets into one (2,551 capacitors in the Brokaw between
+81 pairs of nets).
 
 ## CPU time
 
