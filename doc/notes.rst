@@ -304,6 +304,15 @@ Solve time of the limiter's comparator
    with 8 Is draws on Q2 instead of 64; the 40-run clamp spread is not built
    yet (listed under limiter_norton).
 
+Clamp bench held to the print step
+   Seen: in CI's run of commit b1ec683 the six clamp runs took 1,267 s of
+   CPU, about 210 s each, against a budget of 45 s. Cause: with no largest
+   step given, ngspice holds every step to the 20 ns print step, 65,000
+   steps for the 1.3 ms run. Fix: a largest step of 0.2 us. The settled
+   clamps came out the same to 1 uV (3.107035 V at ss_cold and 3.5 mA,
+   2.943830 V at tt and 10 uA) in 34 to 38 s. A 1 us step with KLU
+   stalled at ss_cold.
+
 Divergence in the notch
    Seen: in the notch run at tt, 1.5 us into the notch with no carrier, the
    antenna-side pump nodes of stages 1 to 4 grew apart by about half at
