@@ -207,10 +207,12 @@ Power-up ended before the release at ff_hot
    Seen: in CI's run of the monitor's repairs, powerup at ff_hot counted no
    release. Cause: the release filter holds NRST low about 1.5 us after the
    rail passes the rising threshold, and the run stopped as soon as the rail
-   passed 2.75 V, which at ff_hot comes first. Fix: the run stops only once
-   the rail is past 2.75 V and NRST past 1.5 V together. powerup at ff_hot
-   then released once, with the rail at 3.09 V at the stop, in 1,119 s of
-   CPU (extracted core).
+   passed 2.75 V, which at ff_hot comes first. A stop once the rail is past
+   2.75 V and NRST past 1.5 V together released in a scratch run, but in
+   CI's run of commit b1ec683 NRST was at 1.50 V against a 3.09 V rail at
+   the stop, under the half rail where a release counts. Fix: the run stops
+   once the rail is past 2.75 V and NRST past 2.5 V. powerup at ff_hot then
+   released once, with hv_powerup at 3.108 V (extracted core).
 
 Threshold runs over their CPU budget
    Seen: a threshold run on the extracted core took 20 s at tt, where the
