@@ -42,65 +42,84 @@ in signoff/pending with its reason. The design review is in
 doc/design_review.rst and each design failure met so far in doc/notes.rst.
 
 The table is written by `make results` (tools/results.py) from the sign-off
-run of CI (`bash .ci/run`) on a clean clone of commit 773f797 with an empty HOME,
-whose last line was SIGNOFF OPEN. Every figure in it comes from the
-schematic. Rows with mismatch samples show the mean minus and plus 3 sigma of
+run of CI (`bash .ci/run`) on a clean clone of commit 0f9d493 with an empty HOME,
+whose last line was SIGNOFF OPEN. The Netlist column says whether a figure
+comes from the schematic or from the extracted core. Rows with mismatch samples show the mean minus and plus 3 sigma of
 40 runs.
 
 <!-- RESULTS start -->
 | Row | Limit | Typical (tt) | All corners | Netlist | State |
 |---|---|---|---|---|---|
-| rail_0dbm | >= 2.4 V | none | none | none | pending: the limiter does not hold the clamp at carrier speed: from 2.70 V at 0 dBm (tt) the rail overshoots to 3.43 V before the shunt takes the current, then swings between 3.15 and 3.30 V, so it has not settled to 2 mV/us by the end of the 2500 cycles; the clamp holds only on the integrator's 0.5 ms time scale |
+| powerup | >= 1, <= 1 | 1 | 1 | schematic | met |
+| powerup_tt | >= 1, <= 1 | 1 | 1 | schematic | met |
 | rail_10dbm | <= 3.3 V | none | none | none | pending: the limiter does not hold the clamp at carrier speed, as rail_0dbm; at +10 dBm from a discharged rail the rail reached 3.89 V at tt and was still swinging between 3.2 and 3.6 V after 3000 cycles, so no run settled |
-| threshold_fall | >= 1.92 V, <= 2.08 V | 1.971 to 2.04 | 1.961 to 2.043 | schematic | met |
-| hysteresis | >= 50 mV, <= 120 mV | 85.33 | 83.23 to 87.93 | schematic | met |
+| rail_0dbm | >= 2.4 V | none | none | none | pending: the limiter does not hold the clamp at carrier speed: from 2.70 V at 0 dBm (tt) the rail overshoots to 3.43 V before the shunt takes the current, then swings between 3.15 and 3.30 V, so it has not settled to 2 mV/us by the end of the 2500 cycles; the clamp holds only on the integrator's 0.5 ms time scale |
+| threshold_fall | >= 1.92 V, <= 2.08 V | 1.958 to 2.06 | 1.941 to 2.063 | schematic | met |
+| hysteresis | >= 50 mV, <= 120 mV | 84.95 | 82.94 to 86.77 | schematic | met |
 | release_fast | >= 1, <= 1 | 1 | 1 | schematic | met |
 | reset_low_fast | <= 0.1 | 0 | 0 | schematic | met |
-| startup_fast | <= 1.8 V | 1.057 | 0.9389 to 1.166 | schematic | met |
+| startup_fast | <= 1.8 V | 1.506 | 1.506 to 1.617 | schematic | met |
 | release_slow | >= 1, <= 1 | 1 | 1 | schematic | met |
 | reset_low_slow | <= 0.1 | 0 | 0 | schematic | met |
-| startup_slow | <= 1.8 V | 0.8371 | 0.7753 to 0.922 | schematic | met |
-| iq | <= 8 uA | 4.057 | 4.057 | schematic | met |
+| startup_slow | <= 1.8 V | 0.8846 | 0.8846 to 1.241 | schematic | met |
+| iq | <= 8 uA | 4.081 | 4.081 | schematic | met |
 | model_threshold | <= 15 mV | none | none | none | pending: the model and its bench are not built yet |
-| powerup_tt | >= 1, <= 1 | 1 | 1 | schematic | met |
-| powerup | >= 1, <= 1 | 1 | 1 | schematic | met |
-| limiter_pm | >= 45 deg | 68.05 to 75.33 | 57.15 to 87.47 | schematic | met |
+| limiter_pm | >= 45 deg | 70.71 to 76.56 | 62.59 to 87.2 | schematic | met |
 | vce_rf_0dbm | <= 1.5 V | none | none | none | pending: no figure while rf_0dbm's rail does not settle, as rail_0dbm |
 | vce_rf_10dbm | <= 1.5 V | none | none | none | pending: no figure while rf_10dbm's rail does not settle, as rail_10dbm |
-| vce_powerup | <= 1.5 V | 0.7111 | 0.6573 to 0.7544 | schematic | met |
-| vce_ramp_fast | <= 1.5 V | 0.6791 | 0.6211 to 0.7202 | schematic | met |
-| vce_ramp_slow | <= 1.5 V | 0.6804 | 0.6213 to 0.7247 | schematic | met |
-| vce_threshold | <= 1.5 V | 0.6041 | 0.5466 to 0.6479 | schematic | met |
-| vce_quiescent | <= 1.5 V | 0.6839 | 0.6254 to 0.7279 | schematic | met |
-| vce_limiter_loop | <= 1.5 V | 0.7953 | 0.7338 to 0.8435 | schematic | met |
-| vce_noise | <= 1.5 V | 0.4364 | 0.3641 to 0.4931 | schematic | met |
+| vce_powerup | <= 1.5 V | 0.7318 | 0.7318 to 0.7487 | schematic | met |
+| vce_ramp_fast | <= 1.5 V | 0.6796 | 0.6218 to 0.7267 | schematic | met |
+| vce_ramp_slow | <= 1.5 V | 0.6809 | 0.6218 to 0.7251 | schematic | met |
+| vce_threshold | <= 1.5 V | 0.586 | 0.5291 to 0.6289 | schematic | met |
+| vce_quiescent | <= 1.5 V | 0.6845 | 0.6261 to 0.7284 | schematic | met |
+| vce_limiter_loop | <= 1.5 V | 0.7962 | 0.7345 to 0.8443 | schematic | met |
+| vce_noise | <= 1.5 V | 0.436 | 0.3632 to 0.4926 | schematic | met |
 | hv_rf_0dbm | <= 3.3 V | none | none | none | pending: no figure while rf_0dbm's rail does not settle; the rail itself passes 3.3 V, as rail_0dbm |
 | hv_rf_10dbm | <= 3.3 V | none | none | none | pending: no figure while rf_10dbm's rail does not settle, as rail_10dbm |
-| hv_powerup | <= 3.3 V | 2.75 | 2.732 to 2.75 | schematic | met |
+| hv_powerup | <= 3.3 V | 2.866 | 2.647 to 3.108 | schematic | met |
 | hv_ramp_fast | <= 3.3 V | 2.486 | 2.483 to 2.487 | schematic | met |
 | hv_ramp_slow | <= 3.3 V | 2.486 | 2.483 to 2.487 | schematic | met |
-| hv_threshold | <= 3.3 V | 2.18 | 2.18 to 2.18 | schematic | met |
-| hv_quiescent | <= 3.3 V | 2.5 | 2.5 to 2.5 | schematic | met |
-| hv_limiter_loop | <= 3.3 V | 2.94 | 2.932 to 2.956 | schematic | met |
-| hv_noise | <= 3.3 V | 2.007 | 2.002 to 2.013 | schematic | met |
+| hv_threshold | <= 3.3 V | 2.119 | 2.11 to 2.127 | schematic | met |
+| hv_quiescent | <= 3.3 V | 2.5 | 2.5 | schematic | met |
+| hv_limiter_loop | <= 3.3 V | 2.941 | 2.932 to 2.957 | schematic | met |
+| hv_noise | <= 3.3 V | 2.004 | 1.996 to 2.01 | schematic | met |
 | hv_halfwave | <= 3.3 V | 1.226 | 1.159 to 1.277 | schematic | met |
 | fullwave_gain | >= 1.5 | 1.078 | 0.9971 to 1.182 | schematic | stretch, missed |
-| threshold_noise | <= 2 mV | 0.4287 | 0.3996 to 0.4516 | schematic | stretch, met |
-| diode_leak (project) | <= 0.01 | 3.244e-09 | 1.274e-11 to 1.36e-06 | configured | met |
-| limiter_pm_cext (project) | >= 45 deg | 53.48 to 75.33 | 49.3 to 87.47 | schematic | met |
-| brokaw_trip (project) | >= 1.025 V, <= 1.055 V | 1.043 | 1.041 to 1.046 | schematic | met |
-| clamp_released (project) | >= 2.75 V, <= 3.05 V | 2.943 to 2.973 | 2.931 to 3.107 | schematic | pending: at ss_cold the clamp at 3.5 mA is 3.107 V, over 3.05 V (2.961 V at 10 uA); the shunt needs more gate drive or width when slow and cold |
-| clamp_reset (project) | >= 2.75 V, <= 3.05 V | 2.823 to 2.851 | 2.816 to 2.862 | schematic | met |
-| notch_rail_peak (project) | <= 3.3 V | 3.818 | 3.818 | schematic | pending: the limiter does not hold the clamp at carrier speed, as rail_0dbm; in CI's notch run at tt the rail reached 3.68 V before the notch, and 1.5 us into the notch the solver diverged (the rail swung from 3.1 V to 0.07 V within nanoseconds and a multiplier PMOS showed 7675 V), so the figures of that run after 2.5 us mean nothing; vce_notch printed 1.31 V from the same run and is not trusted either |
-| notch_rail_min (project) | >= 2.08 V | 0.0742 | 0.0742 | schematic | pending: 0.07 V from the diverged notch run, as notch_rail_peak |
-| notch_nrst (project) | >= 0.9 | 0.5341 | 0.5341 | schematic | pending: 0.53 from the diverged notch run, as notch_rail_peak |
-| vce_notch (project) | <= 1.5 V | 1.305 | 1.305 | schematic | met |
-| hv_notch (project) | <= 3.3 V | 7675 | 7675 | schematic | pending: 7675 V from the diverged notch run, as notch_rail_peak; before the divergence the rail alone passed 3.3 V |
-| vce_clamp (project) | <= 1.5 V | 0.8511 | 0.7818 to 0.9065 | schematic | met |
-| hv_clamp (project) | <= 3.3 V | 3.158 | 3.119 to 3.205 | schematic | met |
-| vce_brokaw_trip (project) | <= 1.5 V | 0.496 | 0.4254 to 0.5509 | schematic | met |
-| hv_brokaw_trip (project) | <= 3.3 V | 2.001 | 2 to 2.001 | schematic | met |
+| threshold_noise | <= 2 mV | 0.4112 | 0.3818 to 0.436 | schematic | stretch, met |
+| diode_leak (project) | <= 0.01 | 1.094e-08 | 1.094e-08 to 1.044e-06 | configured | met |
+| limiter_pm_cext (project) | >= 45 deg | 57.98 to 70.87 | 49.18 to 80.27 | schematic | met |
+| brokaw_trip (project) | >= 1.025 V, <= 1.055 V | 1.043 | 1.04 to 1.046 | schematic | met |
+| clamp_released (project) | >= 2.75 V, <= 3.05 V | 2.944 to 2.973 | 2.93 to 3.107 | schematic | pending: at ss_cold the clamp at 3.5 mA is 3.107 V, over 3.05 V (2.961 V at 10 uA); the shunt needs more gate drive or width when slow and cold |
+| clamp_reset (project) | >= 2.75 V, <= 3.05 V | 2.823 to 2.851 | 2.815 to 2.862 | schematic | met |
+| notch_rail_peak (project) | <= 3.3 V | none | none | none | pending: the limiter does not hold the clamp at carrier speed, as rail_0dbm; in the notch run at tt the rail reached 3.77 V before the notch, and 1.5 us into the notch the solver diverged: the antenna-side pump nodes of stage 1 to 4 grew apart by about half each 55 ps step from 0.28 V (n1 up, p1 down, with no carrier), so the rail swung between 0.09 and 3.3 V and a multiplier PMOS showed 7669 V. The post now gives no figure from a run past 50 V, so every notch row has none until the divergence is found |
+| notch_rail_min (project) | >= 2.08 V | none | none | none | pending: no figure from the diverged notch run (0.09 V before the post refused it), as notch_rail_peak |
+| notch_nrst (project) | >= 0.9 | none | none | none | pending: no figure from the diverged notch run (0.68 before the post refused it), as notch_rail_peak |
+| vce_notch (project) | <= 1.5 V | none | none | none | pending: no figure from the diverged notch run (1.01 V before the post refused it, not to be trusted), as notch_rail_peak |
+| hv_notch (project) | <= 3.3 V | none | none | none | pending: no figure from the diverged notch run (7669 V), as notch_rail_peak; before the divergence the rail alone passed 3.3 V |
+| vce_clamp (project) | <= 1.5 V | 0.8533 | 0.7823 to 0.9099 | schematic | met |
+| hv_clamp (project) | <= 3.3 V | 3.161 | 3.117 to 3.245 | schematic | met |
+| vce_brokaw_trip (project) | <= 1.5 V | 0.4958 | 0.4253 to 0.5507 | schematic | met |
+| hv_brokaw_trip (project) | <= 3.3 V | 2 | 2 to 2.001 | schematic | met |
 | hv_stage (project) | <= 3.3 V | 1.5 | 1.5 | configured | met |
+| release_weak_feed (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
+| vce_weak_feed (project) | <= 1.5 V | 0.6647 | 0.5476 to 0.7419 | schematic | met |
+| hv_weak_feed (project) | <= 3.3 V | 2.422 | 2.182 to 2.554 | schematic | met |
+| assert_feed_stop (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
+| reset_low_feed_stop (project) | <= 0.1 | 0 | 0 | schematic | met |
+| vce_fall_feed (project) | <= 1.5 V | 0.8934 | 0.814 to 0.9615 | schematic | met |
+| hv_fall_feed (project) | <= 3.3 V | 3.325 | 3.243 to 3.428 | schematic | pending: the rail peaks at 3.47 V (ss_cold) and 3.35 V (tt) on the extracted core while the limiter catches the feed rising to 86 uA over 30 us, before the feed stops; the limiter's, as clamp_released and limiter_norton |
+| assert_fall_ramp (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
+| reset_low_fall_ramp (project) | <= 0.1 | 0 | 0 | schematic | met |
+| vce_fall_ramp (project) | <= 1.5 V | 0.6814 | 0.6218 to 0.7365 | schematic | met |
+| hv_fall_ramp (project) | <= 3.3 V | 2.487 | 2.485 to 2.488 | schematic | met |
+| assert_fall_fast (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
+| reset_low_fall_fast (project) | <= 0.1 | 0 | 0 to 1.018 | schematic | pending: NRST is still at the rail 1 us after the 1 V/us fall passes 1.92 V at ss_cold on the extracted core (1.0175 of the rail; reset asserts about 0.7 us late): CASM falls 0.86 V within the fall, the cascodes turn off until the collector nodes (XCC1 on c1, the Q2 junctions on c2) have slewed down on the 0.1 to 0.2 uA of Q1 and Q2, and la and lb ride up to 0.2 V above the rail meanwhile; met at tt and ff_hot, and the schematic core was late too (1.017) |
+| vce_fall_fast (project) | <= 1.5 V | 0.6814 | 0.6218 to 0.8415 | schematic | met |
+| hv_fall_fast (project) | <= 3.3 V | 2.494 | 2.493 to 2.494 | schematic | met |
+| release_repower (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
+| reset_low_repower (project) | <= 0.1 | 0 | 0 | schematic | met |
+| vce_repower (project) | <= 1.5 V | 0.6748 | 0.6206 to 0.8084 | schematic | met |
+| hv_repower (project) | <= 3.3 V | 2.486 | 2.483 to 2.487 | schematic | met |
 <!-- RESULTS end -->
 
 ## Set-up
@@ -211,30 +230,37 @@ between each pair of nets into one (2,551 capacitors in the Brokaw between
 
 ## CPU time
 
-CI took 2966 s of wall time on 8 cores in the run of commit 773f797, over the
-30 minutes it aims at (listed as ci_time). The table gives ngspice's
-analysis time of each run at tt from the same run, one thread a run. The
-decks of limiter_loop and clamp do not print their time yet. Against the
-plan's budgets, powerup (8 min), rf_10dbm and notch (5 min each) take three
-to five times as long, because a carrier cycle of the whole macro with the
-32 + 256 unit core costs about 0.4 s. rf_0dbm, which carries the Brokaw
-comparator and hysteresis stage as a resistor, and the threshold runs are
-near their budgets. The sign-off starts runs in the order of the rows, and
-the long whole-macro rows now stand first, so the power-up starts first.
+CI took 2703 s of wall time on 8 cores in its run of commit 0f9d493 on a clean
+clone with an empty HOME (SIGNOFF PASS for core, SIGNOFF OPEN for mahpor),
+and its benches took 16,076 CPU-seconds, over the 11,000 of the budget
+(listed as ci_time). The table gives ngspice's analysis time from that run,
+one thread a run, with eight runs sharing the machine, which makes each run
+slower than it is alone (powerup at ff_hot took 1,119 s in a scratch run
+beside five others). powerup, rf_10dbm and notch are over their budgets a
+run, because a carrier cycle of the whole macro still costs about 0.3 s, and
+a threshold run takes about 25 s against 5 s.
 
 <!-- CPU start -->
-| Bench | Runs at tt | ngspice analysis time at tt, each run (s) |
-|---|---|---|
-| brokaw_trip | 1 | 4.583 |
-| halfwave | 1 | 12.91 |
-| noise | 1 | 1.331 |
-| notch | 1 | 1115 |
-| powerup | 1 | 1626 |
-| quiescent | 1 | 6.548 |
-| ramp_fast | 1 | 9.415 |
-| ramp_slow | 1 | 11.37 |
-| rf_0dbm | 1 | 368.9 |
-| rf_10dbm | 1 | 1562 |
-| stage | 1 | 0.01191 |
-| threshold | 41 | 29.04 to 41.44 |
+| Bench | tt: runs, CPU (s) | ss_cold: runs, CPU (s) | ff_hot: runs, CPU (s) | All corners (s) |
+|---|---|---|---|---|
+| brokaw_trip | 1, 4 | 1, 5 | 1, 3 | 12 |
+| clamp | 2, 59 | 2, 62 | 2, 61 | 181 |
+| fall_fast | 1, 17 | 1, 17 | 1, 13 | 46 |
+| fall_feed | 1, 20 | 1, 18 | 1, 20 | 57 |
+| fall_ramp | 1, 19 | 1, 19 | 1, 14 | 52 |
+| halfwave | 1, 28 | 1, 28 | 1, 25 | 81 |
+| limiter_loop | 5, 2 | 5, 6 | 5, 6 | 14 |
+| noise | 1, 1 | 1, 1 | 1, 1 | 2 |
+| notch | 1, 739 | none | none | 739 |
+| powerup | 1, 1724 | 1, 1928 | 1, 1698 | 5351 |
+| quiescent | 1, 6 | 1, 6 | 1, 5 | 17 |
+| ramp_fast | 1, 7 | 1, 8 | 1, 7 | 22 |
+| ramp_slow | 1, 8 | 1, 8 | 1, 8 | 24 |
+| repower | 1, 21 | 1, 20 | 1, 19 | 59 |
+| rf_0dbm | 1, 502 | 1, 488 | 1, 493 | 1482 |
+| rf_10dbm | 1, 1557 | 1, 1566 | 1, 1601 | 4725 |
+| stage | 1, 0 | 1, 0 | 1, 0 | 0 |
+| threshold | 41, 1062 | 41, 1183 | 41, 924 | 3169 |
+| weak_feed | 1, 17 | 1, 15 | 1, 12 | 44 |
+| all benches | | | | 16076 |
 <!-- CPU end -->
