@@ -8,12 +8,12 @@ from conftest import CASES, release_case, write_raw
 from mahpor import post
 
 
-def _run_folder(tmp_path, name="release_clean", drop=None):
+def _run_folder(tmp_path, name="release_clean", drop=None, gate=0.5):
     time, rail, nrst = release_case(name, step_us=0.01)
     bias = 1e-7 * np.clip((rail - 1.0) / 0.5, 0, 1)
     names = ["time", "v(vrail)", "v(nrst)", "v(xdut.xbrk.nbias)",
              "v(gate)", "v(mid)", "v(coll)", "v(coll2)", "v(emit)", "v(base)"]
-    columns = [time, rail, nrst, bias, rail / 2, rail / 2, rail * 0.4, rail * 0.3, rail * 0.1, rail * 0.2]
+    columns = [time, rail, nrst, bias, rail * gate, rail / 2, rail * 0.4, rail * 0.3, rail * 0.1, rail * 0.2]
     if drop:
         index = names.index(drop)
         del names[index], columns[index]
@@ -51,8 +51,12 @@ def _fall_folder(tmp_path, name):
     return tmp_path
 
 
+def _figures_from(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
 def _figures(capsys):
-    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    return _figures_from(capsys.readouterr().out)
 
 
 def test_fall_figures(tmp_path, capsys):
@@ -87,20 +91,9 @@ def test_repower_figures(tmp_path, capsys):
     assert abs(float(lines["nrst_ratio_max"]) - 0.03) < 1e-3
 
 
-def _scaled_folder(tmp_path, scale):
-    time, rail, nrst = release_case("release_clean", step_us=0.01)
-    bias = 1e-7 * np.clip((rail - 1.0) / 0.5, 0, 1)
-    names = ["time", "v(vrail)", "v(nrst)", "v(xdut.xbrk.nbias)",
-             "v(gate)", "v(mid)", "v(coll)", "v(coll2)", "v(emit)", "v(base)"]
-    columns = [time, rail, nrst, bias, scale * rail, rail / 2, rail * 0.4, rail * 0.3, rail * 0.1, rail * 0.2]
-    write_raw(tmp_path / "stress.raw", names, np.column_stack(columns))
-    shutil.copy(CASES / "listing_small.lst", tmp_path / "devices.lst")
-    return tmp_path
-
-
 @pytest.mark.parametrize("scale, code", [(16.0, 0), (24.0, 1), (-24.0, 1)])
 def test_diverged_run_gives_no_figure(tmp_path, capsys, scale, code):
-    folder = _scaled_folder(tmp_path, scale)
+    folder = _run_folder(tmp_path, gate=scale)
     assert post.main(["ramp", "--dir", str(folder)]) == code
     out = capsys.readouterr()
     if code:
@@ -108,6 +101,3 @@ def test_diverged_run_gives_no_figure(tmp_path, capsys, scale, code):
     else:
         assert float(_figures_from(out.out)["hv_max_v"]) > 30
 
-
-def _figures_from(text):
-    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
