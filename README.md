@@ -43,8 +43,10 @@ doc/design_review.rst and each design failure met so far in doc/notes.rst.
 
 The table is written by `make results` (tools/results.py) from the sign-off
 run of CI (`bash .ci/run`) on a clean clone of commit 0f9d493 with an empty HOME,
-whose last line was SIGNOFF OPEN. The Netlist column says whether a figure
-comes from the schematic or from the extracted core. Rows with mismatch samples show the mean minus and plus 3 sigma of
+whose last line was SIGNOFF OPEN. Every run in it simulates the Brokaw core
+and the divider from their extracted netlists and the other blocks from the
+schematic. The sign-off labels such a run "schematic" in the Netlist column,
+because part of the macro is not drawn yet. Rows with mismatch samples show the mean minus and plus 3 sigma of
 40 runs.
 
 <!-- RESULTS start -->
