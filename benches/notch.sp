@@ -2,7 +2,11 @@ notch: 2 us carrier notch at +10 dBm with the 10 uA load
 .include antenna.sp
 .include tune.inc
 .include ../spice/mahpor.sp
-.options method=gear reltol=1e-4 num_threads=1 interp klu
+* No interp. With the maximum step over tstep, ngspice's interpolated output
+* falls behind the solver in the notch and then extrapolates from the last two
+* points, which showed thousands of volts on the pump nodes when the carrier
+* came back. The raw file keeps every solver point instead.
+.options method=gear reltol=1e-4 num_threads=1 klu
 
 * ANTENNA
 * +10 dBm available. The carrier drops to nothing at 1 us for 2 us, with
