@@ -315,15 +315,39 @@ Clamp bench held to the print step
    2.943830 V at tt and 10 uA) in 34 to 38 s. A 1 us step with KLU
    stalled at ss_cold.
 
-Divergence in the notch
+False divergence in the notch
    Seen: in the notch run at tt, 1.5 us into the notch with no carrier, the
    antenna-side pump nodes of stages 1 to 4 grew apart by about half at
-   every 55 ps step from 0.28 V (n1 up, p1 down, without turning), until a
-   multiplier PMOS showed 7669 V and the rail swung between 0.09 and 3.3 V.
-   A passive antenna and pump cannot grow without a carrier, so this is a
-   solver or model fault, not yet found. Fix, in part: the post gives no
-   figure from any run with more than 50 V across a device (no bench drives
-   more than about 6 V), so the notch rows have none until it is found.
+   every 55 ps step from 0.28 V, until a multiplier PMOS showed 7669 V and
+   the rail swung between 0.09 and 3.3 V. The post refuses any run past 50 V,
+   so the notch rows had no figure.
+
+   Cause: the solver never diverged. The output did. With ``interp`` ngspice
+   45 writes one point on the tstep grid for each solver step that passes it,
+   and in the notch every step is the 72.9 ps maximum against a 54.6 ps
+   grid, so the grid falls behind the solver (0.49 us by the end of the
+   notch). Each written point is then extrapolated backwards from the last
+   two solver points, with a weight that grows with that lag. When the
+   carrier came back at 3 us of solver time, written as about 2.5 us, the
+   carrier's step-to-step change was multiplied into kilovolts. We showed it
+   on a multiplier-alone deck (rail held at 3.2 V, the same antenna, options
+   and steps). Gear or trap, with or without KLU, the output blew up in the
+   notch. Without ``interp`` the same solver steps stayed within 2.6 V
+   between n1 and p1. The antenna alone into 1 kohm loads showed 7870 V on
+   the node of its ideal source, and replaying ngspice's interpolation on the
+   solver points of the run without it gave the blown-up output to within
+   1e-12 V. Nothing in the circuit is unstable.
+
+   Fix: the notch bench no longer sets ``interp``, so its raw file holds
+   every solver point. The post needs no uniform grid. The run of commit
+   14d4018 at tt (schematic power path with the extracted core, run folder
+   full1) gives rail_peak_v 3.7647 V (after the notch, the limiter's, as
+   above), rail_min_v 3.0001 V, nrst_dip_ratio 0.9737, hv_max_v 3.7647 V
+   (the rail itself) and vce_max_v 1.007 V. Replaying ``interp`` on that run
+   gives back 7648 V. rf_0dbm, rf_10dbm and powerup keep ``interp`` with the
+   same steps. Their carrier never stops, so the lag stays near 20 ps, and
+   in the notch run's first microsecond the written points were within
+   11 mV of the solution, with the same stress maxima.
 
 Self-heating of the npn13G2 devices
    Seen: ramp_slow stopped at ss_cold with "timestep too small" in a limiter
