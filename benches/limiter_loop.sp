@@ -28,7 +28,8 @@ Rrelease HYSG 0 1k
 
 * LIMITER, BROKEN AT THE SHUNT GATE
 * Vinj and Iinj carry no DC, so the operating point is the closed loop's.
-xcontrol VRAIL 0 TAPL CASL GD limiter_control
+Vsensec VRAIL DC 0
+xcontrol DC 0 TAPL CASL GD limiter_control
 Vinj GS GD dc 0 ac 0
 Iinj 0 GS dc 0 ac 0
 Vsense VRAIL DS 0
@@ -38,18 +39,19 @@ xshunt DS GS 0 limiter_shunt
 listing e > devices.lst
 shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
-save $stress_saves v(vrail) v(gd) v(gs) vinj#branch vsense#branch
+save $stress_saves v(vrail) v(gd) v(gs) vinj#branch vsense#branch vsensec#branch
 op
 let rail_v = v(vrail)
 let shunt_ua = 1e6*i(vsense)
-print rail_v shunt_ua
-if rail_v < 2.5
+let limiter_ua = shunt_ua + 1e6*i(vsensec)
+print rail_v shunt_ua limiter_ua
+if rail_v < 2.5 | rail_v > 3.3
   echo Error: the operating point is not at the clamp
   quit 1
 end
 let feed_ua = 1e6*@ifeed[dc]
-if shunt_ua < 0.1*feed_ua
-  echo Error: the shunt carries under a tenth of the feed
+if limiter_ua < 0.5*feed_ua
+  echo Error: the limiter carries under half of the feed
   quit 1
 end
 write stress.raw
@@ -90,7 +92,7 @@ alter Rreset 1k
 op
 rusage time
 let clamp_reset_v = v(vrail)
-if clamp_reset_v < 2.5
+if clamp_reset_v < 2.5 | clamp_reset_v > 3.3
   echo Error: the reset-state operating point is not at the clamp
   quit 1
 end

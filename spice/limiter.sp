@@ -28,7 +28,7 @@ XQB8 C2 TAPL E2 VSS npn13G2 Nx=8 selft=0 ; as XQB1
 
 * EMITTER RESISTORS
 XR1 E2 E1 VSS rhigh w=1u l=200u ; ten 20 um bars in one run, 270 kohm: 0.2 uA a side at the trip. One device, since the kit scales its mismatch with area
-XR2 E1 VSS VSS rhigh w=1u l=820u ; 41 of the same bars in one run; set V_BL near 1.02 V
+XR2 E1 VSS VSS rhigh w=1u l=850u ; 42.5 of the same bars; sets the clamp near 2.91 V
 
 * CASCODES AND LOADS
 XMC1 D1 CASL C1 VSS sg13_hv_nmos w=2u l=1u ; holds Vce of Q1 near 0.8 V at the clamp
@@ -37,54 +37,56 @@ XCBAL C1 VSS cap_cmim w=9.5u l=9.5u ; 0.14 pF, evens C1 against the Q2 collector
 XMP1 D1 D1 VRAIL VRAIL sg13_hv_pmos w=2u l=2u ; long diode load, matches at 0.2 uA
 XMP2 D2 D2 VRAIL VRAIL sg13_hv_pmos w=2u l=2u ; as XMP1
 
-* OUTPUT STAGE
-XMP3 OUT D1 VRAIL VRAIL sg13_hv_pmos w=4u l=2u ng=2 ; twice the Q1 current into OUT
-XMP4 N2 D2 VRAIL VRAIL sg13_hv_pmos w=4u l=2u ng=2 ; twice the Q2 current into N2
-XMN2 N2 N2 VSS VSS sg13_hv_nmos w=1u l=6u ; long diode, matches MN3
-XMN3 OUT N2 VSS VSS sg13_hv_nmos w=1u l=6u ; twice the Q2 current; 6u long for the gain at OUT
-XCC OUT CZ cap_cmim w=135u l=135u ; 27 pF; with RZ a zero near 4 kHz, for 1 nF outside at ff_hot
-XRZ CZ VSS VSS rhigh w=1u l=1000u ; 1.36 Mohm, sets the loop gain above the zero
-XMFL VRAIL VREF OUT VSS sg13_hv_nmos w=1u l=1u ; floor on OUT a Vth under VREF, so OUT starts near turn-on
-XMPR VREF D1 VRAIL VRAIL sg13_hv_pmos w=0.3u l=12u ; weak copy of the Q1 current for VREF
-XMR1 VREF VREF RF1 VSS sg13_hv_nmos w=1u l=1u ; VREF stack, about 1.6 V
-XMR2 RF1 RF1 RF2 VSS sg13_hv_nmos w=4u l=0.45u ; as XMR1
-XMR3 RF2 RF2 VSS VSS sg13_hv_nmos w=6u l=0.45u ; as XMR1
-XCG OUT VSS cap_cmim w=24u l=24u ; 0.86 pF, rolls OUT off below the rail pole at 3.5 mA
+* INTEGRATOR
+* VH falls while Q1 carries more than Q2, so the drive's knee settles where
+* the pair balances.
+XMPU VH D2 VRAIL VRAIL sg13_hv_pmos w=4u l=2u ng=2 ; twice the Q2 current lifts VH
+XMP4 N1 D1 VRAIL VRAIL sg13_hv_pmos w=4u l=2u ng=2 ; twice the Q1 current into N1
+XMN1 N1 N1 VSS VSS sg13_hv_nmos w=1u l=6u ; long diode, matches MND
+XMND VH N1 VSS VSS sg13_hv_nmos w=1u l=6u ; twice the Q1 current pulls VH down
+XCH VH VSS cap_cmim w=11.3u l=11.3u ; 0.2 pF; with CF, 0.4 pF on VH sets the integrator's zero
+XCF VRAIL VH cap_cmim w=11.3u l=11.3u ; 0.2 pF, VH follows half the rail until the hold takes it
 
-* DRIVER
-XMF VRAIL OUT G VSS sg13_hv_nmos w=4u l=0.45u ; follower from OUT to the shunt gate
-XRPD G VSS VSS rhigh w=1u l=1412u ; 1.9 Mohm, bounds the gate level at idle
-XMPD2 G G VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; small diode, limits how far the slew path lifts G
+* DRIVE
+* MDP's source sits on the rail, and CH holds its gate, so a rail edge
+* raises its source-gate voltage at once. G mirrors its current into the shunt.
+XRS VRAIL S VSS rppd w=1u l=7.7u ; 2 kohm, bounds the gain at 3.5 mA
+XMDP G VH S VRAIL sg13_hv_pmos w=20u l=0.5u ng=4 ; weak inversion up to a few uA, for gm at the knee
+XMGD G G VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; a hundredth of the shunt
+XRG G VSS VSS rhigh w=1u l=220u ; 300 kohm, takes MDP's first 2 uA so the shunt stays off at idle, and keeps the G pole above the crossover
 
-* BOOST
-* The compensated path moves OUT a few mV/us, too slow for a rail that rises
-* at 0.1 V/us. K wakes about 0.15 V over the clamp and lifts G directly.
-XMPK K D1 VRAIL VRAIL sg13_hv_pmos w=4u l=2u ng=2 ; twice the Q1 current, as XMP3
-XMNK K N2 VSS VSS sg13_hv_nmos w=1.1u l=6u ; 1.1 times MN3, so K rises only with Q1 10% above Q2
-XCK K VSS cap_cmim w=6u l=6u ; 54 fF, holds K low on a fast ramp
-XMK VRAIL K G VSS sg13_hv_nmos w=4u l=0.45u ; lifts G while K is up
+* CEILING
+* VH stays below VR1, a replica of MDP's gate at the replica current, so
+* MDP idles near 50 nA and the knee sits about 0.2 V above the held rail.
+XMRP VR1 VR1 VRAIL VRAIL sg13_hv_pmos w=20u l=0.5u ng=4 ; replica of MDP
+XMRC VC VC VR1 VRAIL sg13_hv_pmos w=1u l=2u ; replica of MCE
+XMREP VC N1 VSS VSS sg13_hv_nmos w=1u l=24u ; a quarter of the N1 current, about 0.1 uA
+XMCE VSS VC VH VRAIL sg13_hv_pmos w=1u l=2u ; sinks VH above VR1
+XCVC VC VRAIL cap_cmim w=6u l=6u ; 54 fF, keeps MCE off while the rail comes up
 
-* SLEW PATH
-XCS VRAIL S cap_cmim w=10.8u l=10.8u ; 0.18 pF, 6 uA into S at 35 V/us
-XMPB VB D1 VRAIL VRAIL sg13_hv_pmos w=0.3u l=30u ; weak copy of the Q1 current for VB
-XMRB1 VB VB VB2 VSS sg13_hv_nmos w=2u l=1u ; VB stack for the S bias
-XMRB2 VB2 VB2 VSS VSS sg13_hv_nmos w=4u l=1u ; as XMRB1
-XMCL D2 VB S VSS sg13_hv_nmos w=2u l=1u ; small standing current in S, taken from D2
-XMNS S S VSS VSS sg13_hv_nmos w=4u l=1u ; bounded pull-down of S
-XMNM M S VSS VSS sg13_hv_nmos w=4u l=1u ; 1:1 copy of the S current
-XMPM M M VRAIL VRAIL sg13_hv_pmos w=1u l=1u ; diode of the mirror into G
-XMPO G M VRAIL VRAIL sg13_hv_pmos w=1u l=1u ; 1:1 copy into G
+* START-UP HOLD
+* Until the pair carries about 40 nA, HB is low: VH follows VR1, so the knee
+* rides about 0.15 V above the rail, and MGK holds the shunt gate low where
+* the rail is too low for MHD.
+XMHD VH HB VR1 VRAIL sg13_hv_pmos w=4u l=0.5u ; ties VH to VR1
+XMPHB HB D2 VRAIL VRAIL sg13_hv_pmos w=16u l=2u ng=8 ; eight times the Q2 current
+XRHB HB VSS VSS rhigh w=0.5u l=3680u ; 10 Mohm
+XCHB HB VSS cap_cmim w=4u l=4u ; 30 fF, keeps HB low while the rail comes up
+XMPK HK HB VRAIL VRAIL sg13_hv_pmos w=1u l=0.5u ; HK is HB inverted
+XMNK HK HB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMGK G HK VSS VSS sg13_hv_nmos w=4u l=0.5u ; holds the shunt gate low during the hold
 
 * WIRE LOADS
-XWOUT OUT VSS cparasitic c=5f ; estimated wire load
+XWVH VH VSS cparasitic c=5f ; estimated wire load
 XWG G VSS cparasitic c=20f ; estimated wire load
 XWS S VSS cparasitic c=5f ; estimated wire load
-XWM M VSS cparasitic c=5f ; estimated wire load
 XWD1 D1 VSS cparasitic c=5f ; estimated wire load
 XWD2 D2 VSS cparasitic c=5f ; estimated wire load
-XWN2 N2 VSS cparasitic c=5f ; estimated wire load
-XWVB VB VSS cparasitic c=5f ; estimated wire load
-XWVB2 VB2 VSS cparasitic c=5f ; estimated wire load
+XWN1 N1 VSS cparasitic c=5f ; estimated wire load
+XWVC VC VSS cparasitic c=5f ; estimated wire load
+XWVR1 VR1 VSS cparasitic c=5f ; estimated wire load
+XWHB HB VSS cparasitic c=5f ; estimated wire load
+XWHK HK VSS cparasitic c=5f ; estimated wire load
 XWE1 E1 VSS cparasitic c=10f ; estimated wire load
 XWE2 E2 VSS cparasitic c=10f ; estimated wire load
 .ends limiter_control
