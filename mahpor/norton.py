@@ -25,8 +25,8 @@ STAGES = 6
 # AVERAGE_CYCLES of HOLD_CYCLES.
 HOLD_LOW_V = 2.7
 HOLD_HIGH_V = 3.3
-HOLD_CYCLES = 150
-AVERAGE_CYCLES = 40
+HOLD_CYCLES = 110
+AVERAGE_CYCLES = 30
 POWERS = {"0dbm": 1e-3, "10dbm": 10e-3}
 
 # SETTLING
@@ -227,15 +227,16 @@ def main():
     figures["settle_start_us"] = settle * 1e6
 
     # STEPS 0 dBm TO +10 dBm AND BACK, 100 ns EDGES
-    # The source steps and the resistance stays the 0 dBm one, since the two
-    # resistances differ by a few percent (norton_*_kohm).
-    def blend(value_low, value_high):
-        return (f"PWL(0 {value_low:.4e} 4u {value_low:.4e} 4.1u {value_high:.4e} "
-                f"8u {value_high:.4e} 8.1u {value_low:.4e})")
+    # Source and conductance move together: CURRENT and CONDUCTANCE carry them
+    # as voltages, and the B source is the blended equivalent.
+    def steps(value_low, value_high):
+        return (f"PWL(0 {value_low:.6e} 4u {value_low:.6e} 4.1u {value_high:.6e} "
+                f"8u {value_high:.6e} 8.1u {value_low:.6e})")
     run, _ = _run(folder, "steps", limiter_deck(
         "steps between 0 dBm and +10 dBm",
-        f"Inor 0 VRAIL {blend(low, high)}\n"
-        f"Rnor VRAIL 0 {r_low:.4e}\n"
+        f"VCURRENT CURRENT 0 {steps(low, high)}\n"
+        f"VCONDUCTANCE CONDUCTANCE 0 {steps(1 / r_low, 1 / r_high)}\n"
+        "Bnor 0 VRAIL I = v(current) - v(vrail) * v(conductance)\n"
         "Rload VRAIL 0 240k\n"
         ".ic v(vrail)=2.85", 12e-6))
     time, rail = _rail(run)
