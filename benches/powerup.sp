@@ -16,23 +16,32 @@ Cnrst NRST 0 100f
 * 10 uA at 2.4 V
 RLOAD VRAIL 0 240k
 
+* SETTLING DETECTOR
+* Two low-pass copies of the rail, 0.1 us and 0.5 us, differ by under 1 mV
+* once the rail drifts less than about 2.5 mV/us. The run stops when that
+* holds with the rail past 2.75 V and NRST past 90% of it, so the stress
+* figures cover the whole power-up up to the settled clamp. These are
+* measuring elements of the bench and draw nothing from the rail.
+BCOPY COPY 0 V=v(vrail)
+RFAST COPY FAST 100k
+CFAST FAST 0 1p
+RSLOW COPY SLOW 500k
+CSLOW SLOW 0 1p
+BSETTLED SETTLED 0 V=(v(vrail) > 2.75) * (v(nrst) > 0.9*v(vrail)) * (abs(v(fast) - v(slow)) < 1m)
+
 * RUN
-* Every node starts at 0 V (uic), so the rail is discharged. The run is at most
-* 5000 carrier cycles and stops once the rail has passed 2.75 V, well above the
-* rising threshold and below the clamp, and NRST has risen past 2.5 V (both
-* conditions at once), which is past half the rail, where a release counts. The release filter holds NRST low about 1.5 us after
-* the rail passes the rising threshold, so at ff_hot the rail reaches 2.75 V
-* first; a run that never releases goes to the end and counts no release. The step is left to the truncation error below
-* T/15. Trapezoidal steps would take 60% of the time, but they ring as the
-* pump diodes start to conduct and put a false 4.2 V across a multiplier
+* Every node starts at 0 V (uic), so the rail is discharged. The run is at
+* most 10 us, 9150 carrier cycles. The step is left to the truncation error
+* below T/15. Trapezoidal steps would take 60% of the time, but they ring as
+* the pump diodes start to conduct and put a false 4.2 V across a multiplier
 * PMOS.
 .control
 listing e > devices.lst
 shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail) v(nrst)
-stop when v(vrail) > 2.75 when v(nrst) > 2.5
-tran 54.6p 5.464u 0 72.9p uic
+stop when v(settled) > 0.5
+tran 54.6p 10u 0 72.9p uic
 rusage time
 write stress.raw
 .endc

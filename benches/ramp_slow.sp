@@ -2,8 +2,10 @@ ramp_slow
 .include ../spice/mahpor.sp
 
 * First-order gear and 10 pA of absolute tolerance, as in the threshold bench: with
-* second-order gear the npn models stalled at the release.
-.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1
+* second-order gear the npn models stalled at the release. With the step-2
+* limiter the sparse solver stalled at the release at ss_cold (2.088 V), and KLU
+* does not.
+.options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1 klu
 
 * RAIL RAMP
 * 0 to 2.5 V in 1m through 1 kohm, with the 10 uA load, then held so that

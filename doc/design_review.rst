@@ -189,15 +189,17 @@ signoff/pending under the key named.
        multiplier's Norton equivalent (about 326 uA at +10 dBm, 86 uA at
        0 dBm, 180 kohm) the rail peaks at 3.68 to 3.84 V at +10 dBm.
      - fatal
-     - A fast proportional gate drive referenced to the rail, with the
-       comparator's integrator setting its knee inside a bounded range. Built
-       and run on the Norton bench, but not in the tree, because it still
-       settles in up to 4.6 us (design notes). The 3.5 mA step of the first cut is about ten times what
-       the multiplier can push at +10 dBm, so limiter benches on the Norton
-       equivalent replace it, and 3.5 mA stays the DC clamp's rating
-       (clamp_released).
-     - Pending: rail_0dbm, rail_10dbm, their vce and hv rows, the notch
-       rows, clamp_released; listed as limiter_norton.
+     - Redesigned: MDP, a PMOS whose source sits on the rail and whose gate
+       is held by a capacitor, mirrors its current 1:100 into the shunt, and
+       the comparator's integrator only sets its gate at DC, bounded by a
+       replica of MDP and held at start-up (design notes). The 3.5 mA step
+       of the first cut is about ten times what the multiplier can push at
+       +10 dBm, so bench norton, which measures the multiplier's Norton
+       equivalent at its corner and feeds the limiter from it, replaces
+       limiter_step, and 3.5 mA stays the DC clamp's rating
+       (clamp_released, now met at every corner).
+     - Rows of bench norton (limiter_settle_start pending) and the carrier
+       rows rail_0dbm, rail_10dbm, their vce and hv rows and the notch rows.
    * - R2-2
      - Reset hangs at the rising threshold on a weak feed (5.5 V through
        220 kohm, 240 kohm load): the rail stops at 2.088 V (tt).
@@ -279,5 +281,7 @@ signoff/pending under the key named.
      - divider.sp XC2 is matched to 425 kohm, but the segment is 325 kohm with
        reset asserted; limiter_loop's operating-point checks are one-sided.
      - minor
-     - Not changed yet.
-     - Listed under limiter_norton and trim.
+     - limiter_loop now requires the rail between 2.5 and 3.3 V in both
+       reset states, and the limiter to carry at least half of the feed. XC2
+       is not changed yet, because the divider is drawn.
+     - Bench limiter_loop; XC2 listed under trim.

@@ -231,6 +231,9 @@ Threshold runs over their CPU budget
 Limiter
 -------
 
+The notes up to the overshoot on a slow feed concern the first cut's limiter,
+which the redesign of step 2 replaced.
+
 Shunt on at a low rail
    Seen: the shunt conducted below the clamp during power-up. Fix: the shunt
    gate is held off whenever the comparator carries no current.
@@ -261,26 +264,62 @@ Second stable state with a cascoded output stage
    output devices.
 
 Overshoot on a slow feed from a discharged rail
-   Seen: the compensated driver slews at 2 to 5 mV/us, so a 10 uA feed took
-   the rail to 3.43 V before the clamp caught it. Fix: a boost branch lifts
-   the shunt gate once the Q1 current is 10% above Q2, about 0.15 V over the
-   clamp. The peak is now 3.16 V. Open: a 3.5 mA feed stepped in 1 us still
-   reaches about 5.8 V, because the gate cannot be lifted past about 1.1 V.
-   The multiplier's own source impedance bounds the real case, which the
-   rf_10dbm bench shows.
+   Seen: the compensated driver of the first cut slewed at 2 to 5 mV/us, so
+   a 10 uA feed took the rail to 3.43 V before the clamp caught it. A boost
+   branch brought it to 3.16 V. Fix: the redesign below replaced driver and
+   boost; on the same feed the rail now peaks at 2.925 to 2.955 V (clamp,
+   commit a8f9f69).
 
 Clamp not held at carrier speed
    Seen: in rf_0dbm at tt, started at 2.70 V, the rail rose to 3.43 V at
    0 dBm before the shunt took the current, then swung between 3.15 and
    3.30 V. At +10 dBm in the notch bench it reached 3.44 V, and 3.63 V after
-   the notch. The same limiter clamps at 2.94 to 2.97 V when fed by a current
-   that moves over hundreds of microseconds (bench clamp). Cause: the
-   compensated driver output slews at 2 to 5 mV/us, and the slew path and
-   boost branch cannot lift the shunt gate past about 1.1 V, which at
-   0.6 V of gate leaves the shunt in weak inversion. Open: the fast path
-   needs enough gate drive to carry the multiplier's 0.3 mA on its own, so
-   that the integrator only trims the level. Listed against rail_0dbm,
-   rail_10dbm and the notch rows.
+   the notch. Cause: the comparator's integrator drove the shunt gate
+   through a follower, and it slews at 2 to 5 mV/us; the boost and slew
+   paths could not lift the gate past about 1.1 V. Fix: the limiter was
+   redesigned around a fast path referenced to the rail. MDP's source sits
+   on the rail through 2 kohm, and its gate VH is held by 0.4 pF, so a rail
+   edge raises its source-gate voltage at once; its current above the first
+   2 uA, which RG takes, is mirrored 1:100 into the shunt. The comparator's
+   integrator only moves VH, and a replica of MDP (MRP, MRC and MCE) keeps VH
+   below the level where MDP idles near 0.1 uA, so the knee sits about
+   0.15 V above wherever the rail was last held. On the multiplier's Norton
+   equivalent (bench norton, commit d1e15b9, schematic limiter with the
+   extracted core) +10 dBm from 2.70 V peaks at 3.040 to 3.047 V and
+   settles within 20 mV in 1.16 to 1.70 us, and the steps between 0 dBm
+   and +10 dBm settle in 0.81 to 1.67 us. limiter_loop gives 49.9 to 92.6
+   degrees at 10 uA and 3.5 mA with none and 1 nF outside, clamp gives
+   2.857 to 2.934 V and limiter_loop 2.764 to 2.818 V with reset asserted,
+   and the whole macro draws 2.46 to 6.74 uA at 2.5 V (quiescent).
+
+Shunt latched on at 0.8 to 1.4 V during start-up
+   Seen: on the Norton bench from a discharged rail, the first hold (a PMOS
+   from the rail to VH) and the second (from VR1) left VH near 0 V while the
+   rail passed 0.8 to 1.4 V, MDP turned the shunt on and the rail stayed at
+   0.84 V (tt) or 1.33 V (ss_cold). Cause: no PMOS switch conducts at a
+   rail that low, and VH starts discharged. Fix: CF (0.2 pF from the rail)
+   carries VH up with half of the rail, MHD ties VH to VR1 until the
+   comparator carries about 40 nA, and MGK holds the shunt gate low over the
+   same interval.
+
+Knee released at the wrong rail from a discharged start
+   Seen: released when the comparator is biased, the hold let go at about
+   2.1 V at ff_hot and 3.1 V at ss_cold, because the pair's Vbe moves
+   0.3 V over temperature. Released early, the knee caught the rail low and
+   the integrator walked it up; released late, the rail passed 3.3 V at
+   ss_cold (3.327 V with a twice-Q2 release current). A second detector
+   that holds VH until Q1 carries 95% of the Q2 current was tried: on a
+   fast rise the collector capacitances make the pair read above its trip
+   already at 1.4 V, so it released at once, and near the clamp it moved
+   the settled clamp up by 70 mV. Three runs of the Norton bench are
+   recorded (an eightfold release current with 10 Mohm, the ratio detector,
+   and a weak NMOS pull-down, which latched the shunt at 1.3 V). Open:
+   the discharged start peaks at 2.94 to 3.19 V but settles in 3.8 us at tt
+   and ss_cold, listed as limiter_settle_start. The integrator's time
+   constant (about 1.7 us) cannot shrink far, since 0.3 pF on VH instead
+   of 0.4 pF brings the phase margin at 10 uA with 1 nF outside near
+   45 degrees, so the knee itself would have to be released within about
+   30 mV of the clamp.
 
 RF decks that start above the clamp
    Seen: rf_0dbm started at 2.95 V sank to 2.44 V and drifted on. Cause: the
@@ -363,20 +402,6 @@ Changes tried and taken back
 These were built and run in scratch copies of the tree (``signoff sim
 signoff/mahpor.toml BENCH --corner CORNER``, schematic unless named) and are
 not in the tree. Each is kept here with what it showed.
-
-Limiter redesign on the Norton bench
-   A rail-referenced PMOS drive with a ceiling copied from the drive and a
-   start-up hold released on the ratio of the comparator's collector
-   currents was built and run on the multiplier's Norton equivalent (work
-   branch, not in the tree). +10 dBm from 2.70 V peaked at 3.13 to 3.15 V and
-   settled within 20 mV in 0.43 to 1.73 us, a discharged start peaked at
-   2.96 to 2.99 V with no low state, the phase margin was 55 to 92 degrees
-   and the clamp with reset asserted 2.82 to 2.89 V. It stayed out because
-   the integrator still walks the rail to the clamp at the comparator's
-   0.13 uA/V: a discharged start settled in 3.5 to 4.6 us and the 0 to
-   +10 dBm step in 2.75 us at ss_cold, and a carrier run at tt that stops
-   only once settled used more than 50 CPU minutes. A smaller integrator
-   capacitor lost the 45 degrees at 10 uA when slow and cold.
 
 Vertical PNP in every multiplier diode
    Seen: with the kit's pnpMPA on each anode (and the PSP drain junction

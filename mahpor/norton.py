@@ -238,7 +238,7 @@ def main():
         f"VCONDUCTANCE CONDUCTANCE 0 {steps(1 / r_low, 1 / r_high)}\n"
         "Bnor 0 VRAIL I = v(current) - v(vrail) * v(conductance)\n"
         "Rload VRAIL 0 240k\n"
-        ".ic v(vrail)=2.85", 12e-6))
+        ".ic v(vrail)=2.7", 12e-6))
     time, rail = _rail(run)
     final_level(time, rail, 4e-6)
     up, _ = settle_time(time, rail, 4e-6, 8e-6)

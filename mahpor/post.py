@@ -57,6 +57,14 @@ def bench_figures(kind, arguments, waves):
     if kind in ("ramp", "powerup", "weak_feed"):
         nrst = _signal(waves, NRST)
         lines = [f"releases = {waveform.releases(time, rail, nrst)}"]
+        if kind == "powerup":
+            # Reported, not judged: the release count stands either way, and
+            # powerup_settled in signoff/pending follows this line.
+            try:
+                settled, slope = waveform.settled_rail(time, rail, window=0.5e-6, max_drift=1e4)
+                lines.append(f"rail settled at {settled:.4f} V, drifting {slope * 1e-3:.3f} mV/us over the last 0.5 us")
+            except waveform.WaveformError as error:
+                lines.append(f"rail not settled by the end of the run: {error}")
         if kind == "ramp":
             ratio = waveform.reset_ratio_max(time, rail, nrst)
             start = waveform.start_voltage(time, rail, _signal(waves, arguments.bias))

@@ -34,6 +34,7 @@ XR2 E1 VSS VSS rhigh w=1u l=850u ; 42.5 of the same bars; sets the clamp near 2.
 XMC1 D1 CASL C1 VSS sg13_hv_nmos w=2u l=1u ; holds Vce of Q1 near 0.8 V at the clamp
 XMC2 D2 CASL C2 VSS sg13_hv_nmos w=2u l=1u ; as XMC1
 XCBAL C1 VSS cap_cmim w=9.5u l=9.5u ; 0.14 pF, evens C1 against the Q2 collector load on C2
+XCT VRAIL TAPL cap_cmim w=11.3u l=11.3u ; 0.2 pF; the string's capacitance to the substrate reads TAPL 14% low on fast edges, and this restores its ratio
 XMP1 D1 D1 VRAIL VRAIL sg13_hv_pmos w=2u l=2u ; long diode load, matches at 0.2 uA
 XMP2 D2 D2 VRAIL VRAIL sg13_hv_pmos w=2u l=2u ; as XMP1
 
