@@ -71,9 +71,11 @@ meas tran coarse_rise find v(vrail) at=coarse_release
 meas tran coarse_fall find v(vrail) at=coarse_reset
 
 * SLOW RISE
-* 0.2 mV/us from 40 mV below the coarse crossing; the comparator's delay then
-* reads under 4 mV late
-let va = coarse_rise - 0.04
+* 0.2 mV/us from 30 mV below the coarse crossing, which is about 15 mV late, and
+* from 20 mV above it on the way down, where it is about 5 mV late. The
+* comparator's delay then reads under 4 mV late. Windows that start 10 mV closer to
+* the crossing read within 0.1 mV of these.
+let va = coarse_rise - 0.03
 let vb = coarse_rise + 0.005
 let ta = t2 + (va - v2)/10e3
 let tb = ta + (vb - va)/200
@@ -91,7 +93,7 @@ let t3 = time[length(time)-1]
 let v3 = v(vrail)[length(time)-1]
 
 * SLOW FALL
-let vc = coarse_fall + 0.04
+let vc = coarse_fall + 0.02
 let vd = coarse_fall - 0.005
 let tc = t3 + (v3 - vc)/10e3
 let td = tc + (vc - vd)/200
@@ -101,7 +103,7 @@ delete all
 stop when v(nrst) < 0.4
 stop when time > $&tdx
 resume
-let tx = time[length(time)-1] + 2e-6
+let tx = time[length(time)-1] + 2e-9
 delete all
 stop when time > $&tx
 resume
