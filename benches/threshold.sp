@@ -1,9 +1,10 @@
 threshold
 .include ../spice/mahpor.sp
 
-* First-order gear and 10 pA of absolute tolerance: with trap or second-order gear
-* about one run in ten stalled in the npn models at the Schmitt flip. reltol 3e-4
-* stalled 3 runs of 120 at the slow fall's flip, which reltol 1e-4 runs through.
+* First-order gear and 10 pA of absolute tolerance. Second-order gear takes about a
+* third of the CPU but stalled 16 of 41 runs at ff_hot as HYSG took off at a falling
+* flip. reltol 3e-4 stalled 3 runs of 120 at the slow fall's flip, which reltol 1e-4
+* runs through.
 .options method=gear maxord=1 reltol=1e-4 abstol=1e-11 vntol=1e-5 num_threads=1 klu
 
 * RAIL
@@ -42,8 +43,8 @@ alter @vrail[pwl] = [ $pwl ]
 stop when time > 20e-6
 tran 0.1u 4000u 0 0.5u uic
 
-* COARSE RISE AND FALL
-* 5 mV/us finds each crossing to within about 30 mV, always late
+* COARSE RISE
+* 5 mV/us finds the rising crossing about 15 mV late
 delete all
 stop when v(nrst) > 1.6
 resume
@@ -53,10 +54,24 @@ stop when time > $&tx
 resume
 let t1 = time[length(time)-1]
 let v1 = v(vrail)[length(time)-1]
-let tf = t1 + (v1 - 1.85)/5e3
-alter @vrail[pwl] = [ 0 $&v1 $&t1 $&v1 $&tf 1.85 ]
+let half = v(nrst) - 0.5*v(vrail)
+meas tran coarse_release when half=0 rise=1 from=20u to=$&t1
+meas tran coarse_rise find v(vrail) at=coarse_release
+
+* SLOW FALL
+* Down at 10 mV/us to 50 mV under the coarse crossing, then 0.2 mV/us, at which the
+* comparator's delay reads under 4 mV late. The window opens about 50 mV ahead of
+* the falling crossing, and still 15 mV ahead at the least hysteresis of the rows.
+* With under about 35 mV of hysteresis the reset comes before the window and the
+* run fails.
+let vc = coarse_rise - 0.05
+let vd = coarse_rise - 0.25
+let tc = t1 + (v1 - vc)/10e3
+let td = tc + (vc - vd)/200
+alter @vrail[pwl] = [ 0 $&v1 $&t1 $&v1 $&tc $&vc $&td $&vd ]
 delete all
 stop when v(nrst) < 0.4
+stop when time > $&td
 resume
 let tx = time[length(time)-1] + 2e-6
 delete all
@@ -64,17 +79,11 @@ stop when time > $&tx
 resume
 let t2 = time[length(time)-1]
 let v2 = v(vrail)[length(time)-1]
-let half = v(nrst) - 0.5*v(vrail)
-meas tran coarse_release when half=0 rise=1 from=20u to=$&t1
-meas tran coarse_reset when half=0 fall=1 from=$&t1 to=$&t2
-meas tran coarse_rise find v(vrail) at=coarse_release
-meas tran coarse_fall find v(vrail) at=coarse_reset
 
 * SLOW RISE
-* 0.2 mV/us from 30 mV below the coarse crossing, which is about 15 mV late, and
-* from 20 mV above it on the way down, where it is about 5 mV late. The
-* comparator's delay then reads under 4 mV late. Windows that start 10 mV closer to
-* the crossing read within 0.1 mV of these.
+* Up at 10 mV/us to 30 mV under the coarse crossing, then 0.2 mV/us, about 15 mV
+* ahead of the rising crossing. A window 5 mV shorter read the same crossing to
+* 0.01 mV, and one 15 mV shorter read it 1.4 mV late.
 let va = coarse_rise - 0.03
 let vb = coarse_rise + 0.005
 let ta = t2 + (va - v2)/10e3
@@ -85,36 +94,20 @@ delete all
 stop when v(nrst) > 1.6
 stop when time > $&tbx
 resume
-let tx = time[length(time)-1] + 2e-6
-delete all
-stop when time > $&tx
-resume
-let t3 = time[length(time)-1]
-let v3 = v(vrail)[length(time)-1]
 
-* SLOW FALL
-let vc = coarse_fall + 0.02
-let vd = coarse_fall - 0.005
-let tc = t3 + (v3 - vc)/10e3
-let td = tc + (vc - vd)/200
-let tdx = td + 20e-6
-alter @vrail[pwl] = [ 0 $&v3 $&t3 $&v3 $&tc $&vc $&td $&vd ]
-delete all
-stop when v(nrst) < 0.4
-stop when time > $&tdx
-resume
+* The crossing must not be the last step, or the measure misses it
 let tx = time[length(time)-1] + 2e-9
 delete all
 stop when time > $&tx
 resume
-let t4 = time[length(time)-1]
+let t3 = time[length(time)-1]
 rusage time
 
 * CROSSINGS
 * Each crossing must fall inside its own slow window, or the measure fails the run
 let half = v(nrst) - 0.5*v(vrail)
+meas tran t_reset when half=0 fall=1 from=$&tc to=$&t2
 meas tran t_release when half=0 rise=1 from=$&ta to=$&t3
-meas tran t_reset when half=0 fall=1 from=$&tc to=$&t4
 meas tran rise_x find v(vrail) at=t_release
 meas tran fall_x find v(vrail) at=t_reset
 let fall_v = fall_x

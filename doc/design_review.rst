@@ -241,8 +241,9 @@ signoff/pending under the key named.
        (the drawn form), every run of series resistor bars is one device in
        the schematic and in the extracted netlist, the extracted capacitors
        between each pair of nets are summed into one, the limiter's Q2 is
-       eight units of eight emitters, and the threshold bench finds both
-       crossings with a coarse pass before its slow windows, with KLU.
+       eight units of eight emitters, and the threshold bench finds the
+       rising crossing with a coarse pass and then reads both in slow
+       windows, with KLU.
        Measured CPU is in the README.
      - CPU table in the README; listed as ci_time.
    * - R2-7

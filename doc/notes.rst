@@ -228,6 +228,35 @@ Threshold runs over their CPU budget
    2.008, 2.023 and 2.031 V). Fix, in part: reltol 1e-4 with KLU. The runs
    stay over their budget, listed as ci_time.
 
+   Later, in runs of commit 62ef005 two at a time on the shared machine, a
+   run at tt spent 13,849 solver iterations and about 10 to 12 s: 2.7 s on
+   the start from a discharged rail, about 4 s on the coarse pass's two
+   flips, 1.4 s in the 2 us after the last flip, and the rest in the slow
+   windows, whose 0.5 us largest step sets their 450 steps each. The falling
+   flips are the dearest, because NRST falls in steps of about 10 ps.
+   Second-order gear ran the same deck in 4.3 s with the crossings within
+   0.02 mV, but stalled 16 of the 41 runs at ff_hot ("timestep too small" in
+   the first npn of the list) and none of the 82 at tt and ss_cold, always
+   at a falling flip: z falls over a few microseconds in 0.5 us steps, and
+   the step on which HYSG takes off does not converge. Of those 16, itl4 =
+   100 ran none through, and trtol = 2 and the default sparse solver left 1
+   and 3 stalled. With the deck below, second-order gear still stalled 5 of
+   the 16, and PWL breakpoints every 20 ns from the moment HYSG leaves VSS
+   left 2 of those 5 stalled. So the bench keeps first-order gear.
+
+   Fix, in part: the coarse pass finds the rising crossing alone. The
+   falling crossing is read next, from 50 mV under the coarse rising
+   crossing, which leaves the falling crossing about 50 mV into the window,
+   and then the rising one, from 30 mV under the coarse crossing. The run
+   stops 2 ns after the last flip. This drops the coarse falling flip and
+   the last flip's tail. In paired runs the iterations fell by 18 to 22%
+   (13,849 to 11,119 at tt) and the CPU from 10.9 to 8.6 s (tt), 11.8 to
+   10.2 s (ss_cold) and 9.8 to 7.6 s (ff_hot). All 123 runs of the three
+   40-run sets ran with no stall, and every fall_v and hyst_mv came out
+   within 2 uV of the old deck's; vce_max_v moved by up to 3 mV, since the
+   rail takes another path after the coarse peak. The runs are still over
+   the 5 s budget, which needs second-order gear through the falling flip.
+
 Limiter
 -------
 

@@ -172,7 +172,7 @@ and the highest voltage across any terminal pair of an sg13_hv device
 | notch | +10 dBm, 10 uA load, from 2.70 V, a 2 us carrier notch at 1 us | rail_min_v, rail_peak_v, nrst_dip_ratio |
 | rf_0dbm | multiplier, rail capacitor, divider and limiter, with the Brokaw comparator and hysteresis stage as a 1.40 Mohm resistor; 0 dBm, 10 uA load, from 2.70 V, 2500 cycles | rail_v, once settled to 2 mV/us |
 | ramp_fast, ramp_slow | rail ramp 0 to 2.5 V in 10 us and 1 ms through 1 kohm, 10 uA load | releases, nrst_ratio_max, start_v |
-| threshold | rail from 0 V to 1.90 V, a coarse pass at 5 mV/us to find both crossings, then 0.2 mV/us through each from 40 mV before it, in one transient; 10 ohm source | fall_v, hyst_mv |
+| threshold | rail from 0 V to 1.90 V, a coarse rise at 5 mV/us to find the rising crossing, then 0.2 mV/us down through the falling one from 50 mV under the coarse crossing and up through the rising one from 30 mV under it, in one transient; 10 ohm source | fall_v, hyst_mv |
 | quiescent | rail held at 2.5 V | iq_ua |
 | weak_feed | 5.5 V through 220 kohm, 240 kohm load, rising slowly through the threshold | releases |
 | fall_feed | the multiplier's Norton equivalent at 0 dBm (86 uA behind 180 kohm) with the 10 uA load, stopped once the rail is held | asserts, nrst_ratio_max |
