@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout layout-png pex signoff pending tune results crossings
+.PHONY: check test layout layout-png pex signoff pending tune results crossings clamp-spread
 
 check: test signoff pending
 
@@ -50,3 +50,8 @@ results:
 # outside CI: each block's shortest bench at the crossing corners
 crossings:
 	$(PYTHON) tools/crossings.py
+
+# outside CI: 40 mismatch runs of the limiter bench at each corner, about 240
+# runs on two cores
+clamp-spread: pex
+	$(PYTHON) tools/clamp_spread.py -j 2
