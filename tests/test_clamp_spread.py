@@ -60,12 +60,18 @@ def test_read_samples_fails_on_a_missing_log(tmp_path):
         clamp_spread.read_samples(tmp_path, "tt", "10u", samples=3)
 
 
-def test_read_samples_fails_on_a_garbled_log(tmp_path):
+def test_read_samples_names_every_failed_sample(tmp_path):
     write_runs(tmp_path)
-    log = tmp_path / "spec" / "limiter_loop" / "tt_cext_0.0_ifeed_10u_sample_3" / "run.log"
-    log.write_text("Error: the operating point is not at the clamp\n")
-    with pytest.raises(clamp_spread.SpreadError):
+    folder = tmp_path / "spec" / "limiter_loop"
+    (folder / "tt_cext_0.0_ifeed_10u_sample_1" / "run.log").write_text(
+        "rail_v = 9.7786795069e-01\nError: the operating point is not at the clamp\n")
+    (folder / "tt_cext_0.0_ifeed_10u_sample_3" / "run.log").write_text(
+        LOG.replace("2.7958183601e+00", "2.79.5"))
+    with pytest.raises(clamp_spread.SampleError) as caught:
         clamp_spread.read_samples(tmp_path, "tt", "10u", samples=3)
+    samples = [sample for sample, _ in caught.value.failures]
+    assert samples == [1, 3]
+    assert "not at the clamp (rail_v = 0.9779 V)" in caught.value.failures[0][1]
 
 
 def test_read_samples_fails_on_extra_samples(tmp_path):
@@ -99,6 +105,16 @@ def test_spread_rejects_too_few_or_invalid(values):
 ])
 def test_margin_takes_the_tighter_edge(low, high, expected):
     assert clamp_spread.margin({"low": low, "high": high}) == pytest.approx(expected)
+
+
+def test_report_lists_failed_runs_without_a_statistic():
+    error = clamp_spread.SampleError("ss_cold", "10u", [(8, "the operating point is not at the clamp")])
+    good = clamp_spread.spread([2.89, 2.90, 2.91])
+    results = {("ss_cold", "10u"): error, ("ss_cold", "3.5m"): {"rail_v": good, "clamp_reset_v": good}}
+    text = clamp_spread.report(results, "abc1234", "build/clamp_spread")
+    assert "- ss_cold, ifeed 10 uA, 1 of 40 runs" in text
+    assert "| 8 | the operating point is not at the clamp |" in text
+    assert "holds in every case that has a statistic" in text
 
 
 def test_report_names_a_failing_window():
