@@ -74,6 +74,16 @@ def test_read_samples_names_every_failed_sample(tmp_path):
     assert "not at the clamp (rail_v = 0.9779 V)" in caught.value.failures[0][1]
 
 
+def test_read_samples_fails_on_a_transient_fallback(tmp_path):
+    write_runs(tmp_path)
+    log = tmp_path / "spec" / "limiter_loop" / "tt_cext_0.0_ifeed_10u_sample_2" / "run.log"
+    log.write_text("Note: Transient op started\nNote: Transient op finished successfully\n" + LOG)
+    with pytest.raises(clamp_spread.SampleError) as caught:
+        clamp_spread.read_samples(tmp_path, "tt", "10u", samples=3)
+    assert caught.value.failures == [
+        (2, "operating point from the transient fallback (rail_v = 2.9094 V)")]
+
+
 def test_read_samples_fails_on_extra_samples(tmp_path):
     write_runs(tmp_path, samples=4)
     with pytest.raises(clamp_spread.SpreadError):

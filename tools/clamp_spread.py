@@ -24,6 +24,7 @@ FEEDS = {"10u": "10 uA", "3.5m": "3.5 mA"}
 SAMPLES = 40
 WINDOW = (2.75, 3.05)
 STATES = {"rail_v": "released", "clamp_reset_v": "asserted"}
+TRANSIENT_OP = "Transient op started"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -55,10 +56,10 @@ class SampleError(SpreadError):
         super().__init__(f"{corner} ifeed={feed}: {len(failures)} samples gave no figure ({listed})")
 
 
-def reason(text, error):
-    """Why a run printed no clamp: the deck's own error line, else the parser's."""
+def reason(text, words):
+    """Why a run gave no clamp: the deck's own error line, else the given words."""
     errors = re.findall(r"^Error: (.*)$", text, re.MULTILINE)
-    words = errors[-1] if errors else str(error)
+    words = errors[-1] if errors else words
     try:
         return f"{words} (rail_v = {figure(text, 'rail_v'):.4f} V)"
     except SpreadError:
@@ -82,7 +83,14 @@ def read_samples(runs, corner, feed, samples=SAMPLES):
         try:
             found = {name: figure(text, name) for name in STATES}
         except SpreadError as error:
-            failures.append((sample, reason(text, error)))
+            failures.append((sample, reason(text, str(error))))
+            continue
+
+        # Where Newton, gmin and source stepping all fail, ngspice takes the end
+        # of a short transient (10 us by default) as the operating point. The
+        # loop has not settled by then, so that clamp is not the DC one.
+        if TRANSIENT_OP in text:
+            failures.append((sample, reason(text, "operating point from the transient fallback")))
             continue
         for name, value in found.items():
             values[name].append(value)
@@ -173,8 +181,8 @@ def report(results, revision, runs):
             "3 sigma, with sigma the sample deviation. Margin is the room left at the",
             "tighter edge of that window, negative where it fails.", ""]
     if broken:
-        text.append("The tool failed, because some runs printed no clamp. Those cases have "
-                    "no statistic:")
+        text.append("The tool failed, because some runs gave no clamp at an operating point. "
+                    "Those cases have no statistic:")
         text += [f"- {corner}, ifeed {FEEDS[feed]}, {len(error.failures)} of {SAMPLES} runs"
                  for (corner, feed), error in broken.items()]
         text.append("")
