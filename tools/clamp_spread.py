@@ -48,12 +48,12 @@ def figure(text, name):
 
 
 class SampleError(SpreadError):
-    """Samples of one case that gave no figure, as (sample, reason) pairs."""
+    """Samples of one case that gave no settled clamp, as (sample, reason) pairs."""
 
     def __init__(self, corner, feed, failures):
         self.failures = failures
         listed = "; ".join(f"sample {sample}: {reason}" for sample, reason in failures)
-        super().__init__(f"{corner} ifeed={feed}: {len(failures)} samples gave no figure ({listed})")
+        super().__init__(f"{corner} ifeed={feed}: {len(failures)} samples gave no settled clamp ({listed})")
 
 
 def reason(text, words):
@@ -129,8 +129,8 @@ def simulate(corner, runs, jobs):
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
-    # A missed row also ends the sign-off with an error, so the run folders
-    # decide: read_samples fails on any sample that printed no figure.
+    # signoff sim exits non-zero on any failed run, and read_samples names each
+    # one from its folder, so the status is only echoed here.
     if result.returncode != 0:
         output = (result.stdout + result.stderr).strip().splitlines()
         last = output[-1] if output else "no output"
