@@ -40,6 +40,10 @@ listing e > devices.lst
 shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail) v(gd) v(gs) vinj#branch vsense#branch vsensec#branch
+* Where the operating point fails, ngspice falls back on a 10 us transient,
+* which leaves the rail near 1 V at 10 uA (some mismatch samples). A 2 ms
+* fallback reaches the clamp.
+optran 1 1 1 1u 2m 0
 op
 let rail_v = v(vrail)
 let shunt_ua = 1e6*i(vsense)

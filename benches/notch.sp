@@ -5,8 +5,10 @@ notch: 2 us carrier notch at +10 dBm with the 10 uA load
 * No interp. With the maximum step over tstep, ngspice's interpolated output
 * falls behind the solver in the notch and then extrapolates from the last two
 * points, which showed thousands of volts on the pump nodes when the carrier
-* came back. The raw file keeps every solver point instead.
-.options method=gear reltol=1e-4 num_threads=1 klu
+* came back. The raw file keeps every solver point instead. With KLU the
+* operating point at the 2.70 V start failed at tt; 1 pA/V from every node to
+* ground (rshunt) lets it converge.
+.options method=gear reltol=1e-4 num_threads=1 klu rshunt=1e12
 
 * ANTENNA
 * +10 dBm available. The carrier drops to nothing at 1 us for 2 us, with

@@ -39,7 +39,7 @@ BSETTLED SETTLED 0 V=(v(vrail) > 2.75) * (v(nrst) > 0.9*v(vrail)) * (abs(v(fast)
 listing e > devices.lst
 shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
-save $stress_saves v(vrail) v(nrst)
+save $stress_saves v(vrail) v(nrst) v(settled)
 stop when v(settled) > 0.5
 tran 54.6p 10u 0 72.9p uic
 rusage time

@@ -24,23 +24,25 @@ RLOAD VRAIL 0 240k
 
 * START BELOW THE CLAMP
 * The rail and every pump node start at their average with the rail at
-* 2.75 V, and the operating point puts the divider and limiter there, with
-* the shunt off. The limiter's knee then sits about 0.15 V above, near the
-* clamp, so the rail charges into it with little left for the integrator.
-.ic v(vrail)=2.7500 v(xmult.s1)=0.4583 v(xmult.s2)=0.9167 v(xmult.s3)=1.3750
-+ v(xmult.s4)=1.8333 v(xmult.s5)=2.2917 v(xmult.p1)=0.2292 v(xmult.p2)=0.6875
-+ v(xmult.p3)=1.1458 v(xmult.p4)=1.6042 v(xmult.p5)=2.0625 v(xmult.p6)=2.5208
-+ v(xmult.n1)=0.2292 v(xmult.n2)=0.6875 v(xmult.n3)=1.1458 v(xmult.n4)=1.6042
-+ v(xmult.n5)=2.0625 v(xmult.n6)=2.5208
+* 2.70 V, and the operating point puts the divider and limiter there, with
+* the shunt off. The rail then charges into the clamp as it does at the end
+* of a power-up. A start above the clamp would leave the limiter's slow
+* integrator saturated, with the shunt on for about 0.1 ms.
+.ic v(vrail)=2.7000 v(xmult.s1)=0.4500 v(xmult.s2)=0.9000 v(xmult.s3)=1.3500
++ v(xmult.s4)=1.8000 v(xmult.s5)=2.2500 v(xmult.p1)=0.2250 v(xmult.p2)=0.6750
++ v(xmult.p3)=1.1250 v(xmult.p4)=1.5750 v(xmult.p5)=2.0250 v(xmult.p6)=2.4750
++ v(xmult.n1)=0.2250 v(xmult.n2)=0.6750 v(xmult.n3)=1.1250 v(xmult.n4)=1.5750
++ v(xmult.n5)=2.0250 v(xmult.n6)=2.4750
 
 * RUN
-* 2500 carrier cycles. The post judges the last microsecond.
+* 3000 carrier cycles. The post judges the last microsecond, by which the
+* integrator has trimmed the knee to the clamp.
 .control
 listing e > devices.lst
 shell python3 $ROOT/mahpor/stress.py saves devices.lst saves.ctl
 source saves.ctl
 save $stress_saves v(vrail)
-tran 54.6p 2.732u 0 72.9p
+tran 54.6p 3.279u 0 72.9p
 rusage time
 write stress.raw
 .endc
