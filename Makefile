@@ -1,11 +1,15 @@
 PYTHON ?= python3
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test layout layout-png pex signoff pending tune results crossings clamp-spread
+.PHONY: deps check test layout layout-png pex signoff pending tune results crossings clamp-spread
 
 check: test signoff pending
 
-test:
+# the Python packages the measurements and tests import, installed where missing
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 # drawn core, GDS in build/gds
@@ -26,7 +30,7 @@ pex: layout
 
 # Every configuration runs whole. SIGNOFF OPEN (all misses pending) exits 0;
 # FAIL and ERROR stop the build.
-signoff: pex
+signoff: deps pex
 	mkdir -p build
 	@[ -n "$(CONFIGS)" ] || { echo "no signoff configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \

@@ -35,8 +35,12 @@ and every bench simulates their extracted netlists, while the other blocks
 are simulated from the schematic. It powers up from the antenna at 0 dBm and
 releases reset once at every corner, and its threshold, hysteresis, start-up,
 falling-rail, re-power, weak-feed, quiescent current and the limiter's loop
-stability meet their rows, except reset_low_fall_fast at ss_cold. The limiter does not yet hold the clamp at carrier speed, nor
-within its window at 3.5 mA when slow and cold, so the RF rows on the rail are pending. Every
+stability meet their rows, except reset_low_fall_fast at ss_cold. The limiter
+holds the clamp at carrier speed: at 0 dBm the rail settles at the clamp, and
+through a 2 us carrier notch at +10 dBm it stays between 2.5 and 3.0 V. At
++10 dBm from a discharged rail it peaks under 3.3 V but settles too slowly
+for the run (rail_10dbm), and mismatch spreads its clamp beyond its window
+(doc/clamp_spread.md). Every
 figure not met, and every part of the specification not built yet, is listed
 in signoff/pending with its reason. The design review is in
 doc/design_review.rst and each design failure met so far in doc/notes.rst.
@@ -137,6 +141,11 @@ make test       # unit tests of the project's measurements
 make signoff    # draws and extracts the core, then signoff run on every signoff/*.toml
 ```
 
+Each installs the Python packages it imports (numpy, pytest) where they are
+missing. Outside CI, `make crossings` runs each block's shortest bench at the
+crossing corners (doc/crossings.md) and `make clamp-spread` runs 40 mismatch
+samples of the limiter bench at each corner (doc/clamp_spread.md).
+
 `make check` runs both and prints the pending list, and `.ci/run` installs
 what is missing and runs `make check`. The layout needs KLayout, and the
 extraction uses the Magic and Netgen that `signoff` runs.
@@ -167,10 +176,11 @@ and the highest voltage across any terminal pair of an sg13_hv device
 
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
-| powerup | 0 dBm, 10 uA load, from a discharged rail until the rail is past 2.75 V and reset has released (at most 5000 cycles) | releases |
+| powerup | 0 dBm, 10 uA load, from a discharged rail until the rail drifts under about 2.5 mV/us past 2.75 V with reset released (at most 10 us, 9150 cycles) | releases |
 | rf_10dbm | +10 dBm with a 1 us envelope rise, no load, from a discharged rail, 3000 cycles | rail_peak_v, once peaked and settled |
 | notch | +10 dBm, 10 uA load, from 2.70 V, a 2 us carrier notch at 1 us | rail_min_v, rail_peak_v, nrst_dip_ratio |
-| rf_0dbm | multiplier, rail capacitor, divider and limiter, with the Brokaw comparator and hysteresis stage as a 1.40 Mohm resistor; 0 dBm, 10 uA load, from 2.70 V, 2500 cycles | rail_v, once settled to 2 mV/us |
+| norton | command bench (mahpor/norton.py): the multiplier alone held at 2.7 V and 3.3 V at 0 dBm and +10 dBm gives its Norton equivalent at the corner, which then feeds divider, monitor, rail capacitor and limiter from 2.70 V, from a discharged rail, and in steps between the two powers | peak_*_v, settle_*_us |
+| rf_0dbm | multiplier, rail capacitor, divider and limiter, with the Brokaw comparator and hysteresis stage as a 1.40 Mohm resistor; 0 dBm, 10 uA load, from 2.70 V, 3000 cycles | rail_v, once settled to 2 mV/us |
 | ramp_fast, ramp_slow | rail ramp 0 to 2.5 V in 10 us and 1 ms through 1 kohm, 10 uA load | releases, nrst_ratio_max, start_v |
 | threshold | rail from 0 V to 1.90 V, a coarse rise at 5 mV/us to find the rising crossing, then 0.2 mV/us down through the falling one from 50 mV under the coarse crossing and up through the rising one from 30 mV under it, in one transient; 10 ohm source | fall_v, hyst_mv |
 | quiescent | rail held at 2.5 V | iq_ua |
