@@ -436,6 +436,7 @@ def brokaw():
     r_unit = pcell("rppd", w="1u", l="55.3u", b=0)
     load = pcell("rppd", w="0.5u", l="50u", b=0)
     bias = pcell("rhigh", w="1u", l="42.5u", b=0)
+    hold = pcell("rhigh", w="0.5u", l="50u", b=0)
 
     def chain(prefix, first, last, count):
         return [(first if k == 1 else f"{prefix}_{k - 1}", last if k == count else f"{prefix}_{k}") for k in range(1, count + 1)]
@@ -467,13 +468,16 @@ def brokaw():
         bars.append((column, r_unit, low, high))
     for (low, high), column in zip(chain("rb", "nbias", "VSS", 8), range(149, 157)):
         bars.append((column, bias, low, high))
-    resistor_nets = ["VRAIL", "VSS", "la", "lb", "e1", "e2", "nbias"]
+    for (low, high), column in zip(chain("rh", "VRAIL", "held", 8), range(158, 166)):
+        bars.append((column, hold, low, high))
+    resistor_nets = ["VRAIL", "VSS", "la", "lb", "e1", "e2", "nbias", "held"]
     lower = Channel(cell, 57.0, resistor_nets)
     resistor_row(cell, bars, lower, set(resistor_nets))
     channels.append(lower)
 
     # DEVICE ROW
-    device_nets = ["VSS", "VRAIL", "la", "lb", "c1", "c2", "CASM", "pb", "ngate", "nbias", "q", "OUTP", "OUTN", "tail"]
+    device_nets = ["VSS", "VRAIL", "la", "lb", "c1", "c2", "CASM", "pb", "ngate", "nbias", "q", "OUTP", "OUTN", "tail",
+                   "held", "slew"]
     middle = Channel(cell, lower.top + 1.0, device_nets)
     channels.append(middle)
     row_y = middle.top + 1.6
@@ -493,6 +497,9 @@ def brokaw():
         x = mos(cell, "nmosHV", x, row_y, 8, 2, middle, "nbias", "ngate", "pb")
     tap(cell, "ptap1", x, row_y, middle, "VSS")
     x += 2.5
+    x = mos(cell, "nmosHV", x, row_y, 3, 2, middle, "VSS", "slew", "slew")
+    x = mos(cell, "nmosHV", x, row_y, 2, 2, middle, "VSS", "slew", "c1")
+    x = mos(cell, "nmosHV", x, row_y, 2, 2, middle, "VSS", "slew", "c2")
     x = mos(cell, "nmosHV", x, row_y, 1, 1, middle, "VSS", "VSS", "q")
     box(cell, "ThickGateOx", first_mos - 0.7, row_y - 0.7, x - 0.5, row_y + 24.7)
     tap(cell, "ptap1", x, row_y, middle, "VSS")
@@ -504,6 +511,7 @@ def brokaw():
     x = mos(cell, "pmosHV", x, row_y, 2, 4, middle, "VRAIL", "pb", "ngate")
     x = mos(cell, "pmosHV", x, row_y, 1, 4, middle, "VRAIL", "pb", "q")
     x = mos(cell, "pmosHV", x, row_y, 0.5, 4, middle, "VRAIL", "q", "ngate")
+    x = mos(cell, "pmosHV", x, row_y, 1, 4, middle, "held", "pb", "slew")
     tap(cell, "ntap1", x, row_y, middle, "VRAIL")
     box(cell, "NWell", well_left - 0.62, row_y - 0.62, x + 1.62, row_y + 2.62)
     box(cell, "ThickGateOx", well_left - 0.7, row_y - 0.7, x + 1.7, row_y + 2.7)
@@ -513,6 +521,7 @@ def brokaw():
     mim(cell, x + 2.0, row_y + 8.0, 23, risers, middle, "c1", "VSS")
     mim(cell, x + 33.0, row_y + 8.0, 5, risers, middle, "q", "VSS")
     mim(cell, x + 43.0, row_y + 8.0, 30, risers, middle, "ngate", "VSS")
+    mim(cell, x + 78.0, row_y + 8.0, 25, risers, middle, "held", "VSS")
 
     # NPN ARRAY
     gap = 1.0
@@ -547,7 +556,7 @@ def brokaw():
             x += 1.85 * (nx - 1) + 3.35 + gap
 
     # RISERS AND TRACKS
-    for net in ["VSS", "VRAIL", "la", "lb", "e1", "e2", "nbias", "c1", "c2", "TAPM", "CASM", "q"]:
+    for net in ["VSS", "VRAIL", "la", "lb", "e1", "e2", "nbias", "c1", "c2", "TAPM", "CASM", "q", "held"]:
         spans = [channel.span[net] for channel in channels if net in channel.span]
         if spans:
             join_channels(risers, channels, net, min(low for low, _ in spans) - 2.0)

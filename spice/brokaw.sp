@@ -113,6 +113,18 @@ XMPQ q pb VRAIL VRAIL sg13_hv_pmos w=1u l=4u ; copy of the bias mirror
 XMNQ q VSS VSS VSS sg13_hv_nmos w=1u l=1u ; off, only its leakage holds q low on a slow rail
 XCQ q VSS cap_cmim w=5u l=5u ; keeps q low against the gate coupling of MST on a fast rail
 
+* SLEW ASSIST
+* On a 1 V/us fall CASM drops 0.86 V, and the cascodes stay off until Q1 and Q2 have
+* discharged c1 and c2, about 1.5 us at ss_cold, which delayed reset by 0.7 us. XCF holds
+* node held while the rail falls, so MPF, biased by the reference mirror, passes the
+* capacitor's discharge current, and MNS1 and MNS2 take it from both collector nodes alike.
+XMPF slew pb held VRAIL sg13_hv_pmos w=1u l=4u ; about 10 nA at rest, set by the drop on XRH
+XRH VRAIL held VSS rhigh w=0.5u l=400u ; eight bars of 50 um, about 1.1 Mohm
+XCF held VSS cap_cmim w=25u l=25u ; 0.9 pF, about 0.9 uA at 1 V/us
+XMNS slew slew VSS VSS sg13_hv_nmos w=3u l=2u ; wider than MNS1 and MNS2, so each side gets 2/3 of it
+XMNS1 c1 slew VSS VSS sg13_hv_nmos w=2u l=2u
+XMNS2 c2 slew VSS VSS sg13_hv_nmos w=2u l=2u
+
 * SECOND STAGE
 XMNA OUTN la tail VSS sg13_hv_nmos w=10u l=4u ; large area for offset
 XMNB OUTP lb tail VSS sg13_hv_nmos w=10u l=4u
