@@ -228,12 +228,12 @@ signoff/pending under the key named.
        are 1.5 um long, and a release filter in the trigger keeps the rising
        ramps to one release. Assertion at 2.02 to 2.03 V on the 0.25 V/us
        fall and on the feed stop at every corner on the schematic core. On
-       the extracted core every fall asserts once at every corner, but on
-       the 1 V/us fall at ss_cold NRST is still at the rail 1 us after the
-       rail passes 1.92 V (about 0.7 us late), because the collectors slew
-       on the core's 0.1 to 0.2 uA.
-     - Rows fall_ramp, fall_feed and fall_fast (reset_low_fall_fast
-       pending).
+       the extracted core every fall asserts once at every corner. The 1 V/us
+       fall at ss_cold asserted about 0.7 us late, because the collectors
+       slewed on the core's 0.1 to 0.2 uA, so a slew assist now takes a
+       capacitor's discharge current from both collector nodes while the
+       rail falls (design notes).
+     - Rows fall_ramp, fall_feed and fall_fast.
    * - R2-6
      - CI does not fit its budget: about 17,000 CPU-seconds.
      - serious

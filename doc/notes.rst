@@ -196,12 +196,43 @@ Bias collapse on a fast fall
 
 Late assertion on the 1 V/us fall at ss_cold
    Seen: with the bias held, reset asserts on the 1 V/us fall at ss_cold,
-   but NRST is still at the rail 1 us after the rail passes 1.92 V. Cause:
-   la and lb both ride up to 0.19 V above the rail, CASM drops 0.86 V, and
-   c1 and c2 slew on the 0.1 to 0.2 uA of Q1 and Q2, so la less lb stays
-   near 10 mV for 0.8 us. 0.2 pF from CASM to the collectors changed
-   nothing. Open: it needs more core current at ss_cold or a faster gain
-   stage, listed as reset_low_fall_fast.
+   but NRST is still at the rail 1 us after the rail passes 1.92 V
+   (reset_low_fall_fast 1.0175, NRST under a tenth of the rail 1.62 us after
+   the crossing, fall_fast at commit 62ef005, extracted core). Cause: CASM
+   drops 0.86 V within the fall, and the cascodes carry no current until Q1
+   and Q2 have discharged c1 and c2 (about 1.1 and 1.0 pF), which takes
+   until 1.3 us after the crossing on their 0.1 to 0.2 uA. Meanwhile la and
+   lb ride up to 0.19 V above the rail and la less lb stays near 10 mV.
+   0.2 pF from CASM to the collectors changed nothing, since the charge must
+   still come from Q1 and Q2.
+
+   Fix: a slew assist in the Brokaw. XCF (0.9 pF) holds node held while the
+   rail falls, MPF, biased from pb, passes its discharge current, and a
+   mirror takes two thirds of it from each collector node, so both cascodes
+   keep conducting and the comparator follows the rail. At rest the assist
+   draws a few nA a side. fall_fast at commit b5779a5 (extracted core) meets
+   reset_low_fall_fast at every corner, with NRST under a tenth of the rail
+   0.64 us (ss_cold), 0.10 us (tt) and 0.02 us (ff_hot) after the rail
+   passes 1.92 V. The other falling-rail, ramp, re-power and weak-feed rows
+   still meet at every corner, iq is 4.134 uA (tt), the 40-run threshold
+   sets span 1.944 to 2.055 V (mean and 3 sigma, every corner), the
+   hysteresis is 83.0 to 86.8 mV, and the core sign-off passes.
+
+   What was tried first:
+
+   - Matched resistors from c1 and c2 to VSS (rhigh, 0.3 uA a side at
+     ss_cold) met fall_fast, but at ff_hot they drew about three times as
+     much, la sat near 1.0 V, and fall_ramp and fall_feed failed to hold
+     reset at ff_hot, and with XCB at 45 um beside them the weak feed
+     released three times at ss_cold.
+   - XCB at 45 um cut the bias dip, but the bias then started at 2.11 V on
+     the 10 us ramp at ff_hot (startup_fast, limit 1.8 V).
+   - A capacitor from la to VSS, so that a falling rail reads low, brought
+     the assertion 0.5 us forward, not enough.
+   - With the mirror at 1:1 (10 nA a side at rest) the trigger half flipped
+     as the comparator woke on the weak feed at ss_cold: HYSG dipped to 0.83
+     of the rail with one layout and NRST glitched to 0.35 V (two releases)
+     with another. At 2:3 HYSG stays at the rail.
 
 Power-up ended before the release at ff_hot
    Seen: in CI's run of the monitor's repairs, powerup at ff_hot counted no

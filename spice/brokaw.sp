@@ -114,14 +114,16 @@ XMNQ q VSS VSS VSS sg13_hv_nmos w=1u l=1u ; off, only its leakage holds q low on
 XCQ q VSS cap_cmim w=5u l=5u ; keeps q low against the gate coupling of MST on a fast rail
 
 * SLEW ASSIST
-* On a 1 V/us fall CASM drops 0.86 V, and the cascodes stay off until Q1 and Q2 have
-* discharged c1 and c2, about 1.5 us at ss_cold, which delayed reset by 0.7 us. XCF holds
-* node held while the rail falls, so MPF, biased by the reference mirror, passes the
-* capacitor's discharge current, and MNS1 and MNS2 take it from both collector nodes alike.
-XMPF slew pb held VRAIL sg13_hv_pmos w=1u l=4u ; about 10 nA at rest, set by the drop on XRH
+* On a 1 V/us fall CASM drops 0.86 V, and the cascodes stayed off until Q1 and Q2 had
+* discharged c1 and c2, which made reset 0.7 us late at ss_cold. XCF holds node held
+* while the rail falls, so MPF, biased by the reference mirror, passes the capacitor's
+* discharge current, and MNS1 and MNS2 take it from both collector nodes alike.
+* The resting current lowers la and lb. With MNS at 2 um it tipped the trigger while the
+* comparator woke on the weak feed at ss_cold, and HYSG dipped or NRST glitched.
+XMPF slew pb held VRAIL sg13_hv_pmos w=1u l=4u ; a few nA at rest, set by the drop on XRH
 XRH VRAIL held VSS rhigh w=0.5u l=400u ; eight bars of 50 um, about 1.1 Mohm
-XCF held VSS cap_cmim w=25u l=25u ; 0.9 pF, about 0.9 uA at 1 V/us
-XMNS slew slew VSS VSS sg13_hv_nmos w=3u l=2u ; wider than MNS1 and MNS2, so each side gets 2/3 of it
+XCF held VSS cap_cmim w=25u l=25u ; 0.9 pF; at 30 um held still lagged the power-up and reset came later
+XMNS slew slew VSS VSS sg13_hv_nmos w=3u l=2u ; each side gets 2/3 of MPF's current
 XMNS1 c1 slew VSS VSS sg13_hv_nmos w=2u l=2u
 XMNS2 c2 slew VSS VSS sg13_hv_nmos w=2u l=2u
 

@@ -35,7 +35,7 @@ and every bench simulates their extracted netlists, while the other blocks
 are simulated from the schematic. It powers up from the antenna at 0 dBm and
 releases reset once at every corner, and its threshold, hysteresis, start-up,
 falling-rail, re-power, weak-feed, quiescent current and the limiter's loop
-stability meet their rows, except reset_low_fall_fast at ss_cold. The limiter does not yet hold the clamp at carrier speed, nor
+stability meet their rows. The limiter does not yet hold the clamp at carrier speed, nor
 within its window at 3.5 mA when slow and cold, so the RF rows on the rail are pending. Every
 figure not met, and every part of the specification not built yet, is listed
 in signoff/pending with its reason. The design review is in
