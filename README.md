@@ -35,12 +35,11 @@ and every bench simulates their extracted netlists, while the other blocks
 are simulated from the schematic. It powers up from the antenna at 0 dBm and
 releases reset once at every corner, and its threshold, hysteresis, start-up,
 falling-rail, re-power, weak-feed, quiescent current and the limiter's loop
-stability meet their rows, except reset_low_fall_fast at ss_cold. The limiter
-holds the clamp at carrier speed: at 0 dBm the rail settles at the clamp, and
-through a 2 us carrier notch at +10 dBm it stays between 2.5 and 3.0 V. At
-+10 dBm from a discharged rail it peaks under 3.3 V but settles too slowly
-for the run (rail_10dbm), and mismatch spreads its clamp beyond its window
-(doc/clamp_spread.md). Every
+stability meet their rows. The limiter holds the clamp at carrier speed: at
+0 dBm the rail settles at the clamp, and through a 2 us carrier notch at
++10 dBm it stays between 2.5 and 3.0 V. At +10 dBm from a discharged rail it
+peaks under 3.3 V but settles too slowly for the run (rail_10dbm), and
+mismatch spreads its clamp beyond its window (doc/clamp_spread.md). Every
 figure not met, and every part of the specification not built yet, is listed
 in signoff/pending with its reason. The design review is in
 doc/design_review.rst and each design failure met so far in doc/notes.rst.
