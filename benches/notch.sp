@@ -6,9 +6,9 @@ notch: 2 us carrier notch at +10 dBm with the 10 uA load
 * falls behind the solver in the notch and then extrapolates from the last two
 * points, which showed thousands of volts on the pump nodes when the carrier
 * came back. The raw file keeps every solver point instead. With KLU the
-* operating point at the 2.70 V start failed at tt; 1 pA/V from every node to
-* ground (rshunt) lets it converge.
-.options method=gear reltol=1e-4 num_threads=1 klu rshunt=1e12
+* operating point at the 2.70 V start failed at tt and ss_cold; 100 pS across
+* each junction (gmin, 70 pA at 0.7 V) lets it converge.
+.options method=gear reltol=1e-4 num_threads=1 klu gmin=1e-10
 
 * ANTENNA
 * +10 dBm available. The carrier drops to nothing at 1 us for 2 us, with

@@ -211,8 +211,12 @@ signoff/pending under the key named.
    * - R2-3
      - powerup stops at 2.75 V, so hv_powerup reads its stop value.
      - serious
-     - Run until the rail has settled at the clamp, which needs R2-1 first.
-     - Listed as powerup_settled.
+     - The run now stops once the rail drifts under about 2.5 mV/us past
+       2.75 V with reset released, or at 10 us, and the post reports the
+       settled rail. At tt it settled at 2.917 V after 9.4 us (scratch run on
+       commit d344053); at 0 dBm the slower corners may need longer.
+     - Rows of bench powerup; powerup_settled stays listed until every
+       corner settles within the run.
    * - R2-4
      - The multiplier's vertical PNP is not modelled.
      - serious

@@ -381,6 +381,42 @@ Knee released at the wrong rail from a discharged start
    45 degrees, so the knee itself would have to be released within about
    30 mV of the clamp.
 
+TAPL read low on fast edges
+   Seen: in rf_10dbm from a discharged rail (tt, before the fix) the rail
+   crept from 2.90 to 3.04 V over 1.5 us with the comparator still reading
+   below its trip, and TAPL over the rail was 0.27 to 0.33 against 0.365.
+   Cause: the divider's leg capacitors give every segment the same RC, but
+   the resistor bodies' capacitance to the substrate and the wiring load
+   the taps. An AC run of the extracted divider alone gives TAPL 0.290 of
+   the rail at 1 MHz against 0.350 at DC (0.325 on the schematic), and TAPM
+   0.447 against 0.520. Fix: XCT, 0.2 pF from the rail to TAPL in the
+   limiter, brings TAPL to 0.350 at 1 MHz with reset released and 0.358
+   against 0.364 with it asserted. TAPM still reads low on fast edges; the
+   Brokaw's slew assist covers the 1 V/us fall, and the divider's own leg
+   capacitors are not resized yet.
+
+Rail not settled at +10 dBm within the run
+   Seen: rf_10dbm (3000 cycles, scratch runs on the limiter of commit
+   38358da) peaks at 2.945 V (tt), 3.242 V (ss_cold) and 2.867 V (ff_hot),
+   and is still moving at the end, so the post gives no figure. Cause: the
+   integrator trims the knee at 10 to 50 mV/us after the start-up hold, and
+   reset releases near 2.9 us, which moves the clamp up about 0.11 V, since
+   the hysteresis segment leaves the string. Open under rail_10dbm: a run
+   long enough to settle costs about 1,700 CPU-seconds.
+
+Clamp spread under mismatch
+   Seen: make clamp-spread (doc/clamp_spread.md, commit 4d87315) gives 65 to
+   87 mV sigma over 40 samples at each corner, so mean +/- 3 sigma leaves
+   2.75 to 3.05 V in every case. With one device type mismatched at a time
+   (tt, 3.5 mA) MOS gives 68 mV, npn13G2 40 mV and resistors 8 mV. Cause:
+   the pair's collector currents move only about 10% for 0.17 V of rail, so
+   a percent of mismatch in the subthreshold mirrors that copy them into
+   the integrator moves the clamp about 17 mV, and Q1 and Q2 have eight Is
+   draws each. Longer mirror devices in strong inversion were tried (1 um by
+   16 um): their source-gate voltage of about 1.15 V took the cascodes'
+   headroom, the clamp fell to 2.58 to 2.70 V and a discharged start peaked
+   at 4 to 5 V, so they were taken back. Open under corners.
+
 RF decks that start above the clamp
    Seen: rf_0dbm started at 2.95 V sank to 2.44 V and drifted on. Cause: the
    operating point, with the rail held above the clamp, saturates the
