@@ -103,16 +103,21 @@ def cpu_table():
         cells, bench_total = [], 0.0
         for corner in corners:
             runs, seconds = 0, 0.0
-            for log in sorted(bench.glob(f"{corner}*/run.log")):
-                if not re.match(rf"{corner}(_|$)", log.parent.name):
+            for folder in sorted(bench.glob(f"{corner}*")):
+                if not folder.is_dir() or not re.match(rf"{corner}(_|$)", folder.name):
+                    continue
+                # a command bench runs ngspice once in each of its subfolders
+                logs = [folder / "run.log"] if (folder / "run.log").exists() else sorted(folder.glob("*/run.log"))
+                if not logs:
                     continue
                 runs += 1
-                found = ANALYSIS.findall(log.read_text(errors="replace"))
-                if found:
-                    # ngspice's figure is cumulative over the run's analyses
-                    seconds += float(found[-1])
-                else:
-                    silent.append(log.parent.name)
+                for log in logs:
+                    found = ANALYSIS.findall(log.read_text(errors="replace"))
+                    if found:
+                        # ngspice's figure is cumulative over the run's analyses
+                        seconds += float(found[-1])
+                    else:
+                        silent.append(f"{folder.name}/{log.parent.name}" if log.parent != folder else folder.name)
             cells.append(f"{runs}, {seconds:.0f}" if runs else "none")
             bench_total += seconds
         total += bench_total
