@@ -213,8 +213,9 @@ signoff/pending under the key named.
      - serious
      - The run now stops once the rail drifts under about 2.5 mV/us past
        2.75 V with reset released, or at 10 us, and the post reports the
-       settled rail. At tt it settled at 2.917 V after 9.4 us (scratch run on
-       commit d344053); at 0 dBm the slower corners may need longer.
+       settled rail. In CI's run of commit f6caeb2 it settled at 2.917 V (tt)
+       and 2.905 V (ff_hot); at ss_cold the rail was still rising 7.7 mV/us
+       at 2.939 V when the run ended.
      - Rows of bench powerup; powerup_settled stays listed until every
        corner settles within the run.
    * - R2-4
@@ -249,9 +250,11 @@ signoff/pending under the key named.
        between each pair of nets are summed into one, the limiter's Q2 is
        eight units of eight emitters, and the threshold bench finds the
        rising crossing with a coarse pass and then reads both in slow
-       windows, with KLU.
-       Measured CPU is in the README.
-     - CPU table in the README; listed as ci_time.
+       windows, with KLU. The redesigned limiter carries 16 npn units and
+       settles the carrier runs sooner. CI's run of commit f6caeb2 took
+       8,329 CPU-seconds (1423 s on 8 cores), inside the budget, but the
+       carrier benches are still over their ceilings a run.
+     - CPU table in the README; the ceilings are listed as ci_time.
    * - R2-7
      - NRST floats after a partial discharge: 0.43 of the rail at 1.0 V
        (ss_cold) on the way back up.

@@ -45,7 +45,7 @@ in signoff/pending with its reason. The design review is in
 doc/design_review.rst and each design failure met so far in doc/notes.rst.
 
 The table is written by `make results` (tools/results.py) from the sign-off
-run of CI (`bash .ci/run`) on a clean clone of commit 0f9d493 with an empty HOME,
+run of CI (`bash .ci/run`) on a clean clone of commit f6caeb2 with an empty HOME,
 whose last line was SIGNOFF OPEN. Every run in it simulates the Brokaw core
 and the divider from their extracted netlists and the other blocks from the
 schematic. The sign-off labels such a run "schematic" in the Netlist column,
@@ -57,74 +57,81 @@ because part of the macro is not drawn yet. Rows with mismatch samples show the 
 |---|---|---|---|---|---|
 | powerup | >= 1, <= 1 | 1 | 1 | schematic | met |
 | powerup_tt | >= 1, <= 1 | 1 | 1 | schematic | met |
-| rail_10dbm | <= 3.3 V | none | none | none | pending: the limiter does not hold the clamp at carrier speed, as rail_0dbm; at +10 dBm from a discharged rail the rail reached 3.89 V at tt and was still swinging between 3.2 and 3.6 V after 3000 cycles, so no run settled |
-| rail_0dbm | >= 2.4 V | none | none | none | pending: the limiter does not hold the clamp at carrier speed: from 2.70 V at 0 dBm (tt) the rail overshoots to 3.43 V before the shunt takes the current, then swings between 3.15 and 3.30 V, so it has not settled to 2 mV/us by the end of the 2500 cycles; the clamp holds only on the integrator's 0.5 ms time scale |
-| threshold_fall | >= 1.92 V, <= 2.08 V | 1.958 to 2.06 | 1.941 to 2.063 | schematic | met |
-| hysteresis | >= 50 mV, <= 120 mV | 84.95 | 82.94 to 86.77 | schematic | met |
+| rail_10dbm | <= 3.3 V | none | none | none | pending: the rail peaks under 3.3 V at carrier speed, 2.945 V (tt), 3.241 V (ss_cold, 0.9 us after the envelope is up) and 2.866 V (ff_hot) in CI's run of commit f6caeb2, but has not settled by the end of the 3000 cycles, so the post gives no figure: the start-up hold lets the knee go 0.1 to 0.3 V from the clamp and the integrator trims it at 10 to 50 mV/us, and when reset releases near 2.9 us the clamp moves up about 0.11 V as the hysteresis segment leaves the divider. Settling would take about 8 us of carrier, some 1,700 CPU-seconds a run against the budget's 480 (design notes) |
+| rail_0dbm | >= 2.4 V | 2.905 | 2.9 to 2.911 | schematic | met |
+| threshold_fall | >= 1.92 V, <= 2.08 V | 1.962 to 2.052 | 1.944 to 2.055 | schematic | met |
+| hysteresis | >= 50 mV, <= 120 mV | 84.92 | 82.94 to 86.72 | schematic | met |
 | release_fast | >= 1, <= 1 | 1 | 1 | schematic | met |
 | reset_low_fast | <= 0.1 | 0 | 0 | schematic | met |
-| startup_fast | <= 1.8 V | 1.506 | 1.506 to 1.617 | schematic | met |
+| startup_fast | <= 1.8 V | 1.516 | 1.514 to 1.625 | schematic | met |
 | release_slow | >= 1, <= 1 | 1 | 1 | schematic | met |
 | reset_low_slow | <= 0.1 | 0 | 0 | schematic | met |
-| startup_slow | <= 1.8 V | 0.8846 | 0.8846 to 1.241 | schematic | met |
-| iq | <= 8 uA | 4.081 | 4.081 | schematic | met |
+| startup_slow | <= 1.8 V | 0.8967 | 0.8967 to 1.217 | schematic | met |
+| iq | <= 8 uA | 3.932 | 3.932 | schematic | met |
 | model_threshold | <= 15 mV | none | none | none | pending: the model and its bench are not built yet |
-| limiter_pm | >= 45 deg | 70.71 to 76.56 | 62.59 to 87.2 | schematic | met |
-| vce_rf_0dbm | <= 1.5 V | none | none | none | pending: no figure while rf_0dbm's rail does not settle, as rail_0dbm |
+| limiter_pm | >= 45 deg | 63.9 to 93.07 | 47.63 to 93.07 | schematic | met |
+| vce_rf_0dbm | <= 1.5 V | 0.7866 | 0.727 to 0.8308 | schematic | met |
 | vce_rf_10dbm | <= 1.5 V | none | none | none | pending: no figure while rf_10dbm's rail does not settle, as rail_10dbm |
-| vce_powerup | <= 1.5 V | 0.7318 | 0.7318 to 0.7487 | schematic | met |
-| vce_ramp_fast | <= 1.5 V | 0.6796 | 0.6218 to 0.7267 | schematic | met |
-| vce_ramp_slow | <= 1.5 V | 0.6809 | 0.6218 to 0.7251 | schematic | met |
-| vce_threshold | <= 1.5 V | 0.586 | 0.5291 to 0.6289 | schematic | met |
-| vce_quiescent | <= 1.5 V | 0.6845 | 0.6261 to 0.7284 | schematic | met |
-| vce_limiter_loop | <= 1.5 V | 0.7962 | 0.7345 to 0.8443 | schematic | met |
-| vce_noise | <= 1.5 V | 0.436 | 0.3632 to 0.4926 | schematic | met |
-| hv_rf_0dbm | <= 3.3 V | none | none | none | pending: no figure while rf_0dbm's rail does not settle; the rail itself passes 3.3 V, as rail_0dbm |
-| hv_rf_10dbm | <= 3.3 V | none | none | none | pending: no figure while rf_10dbm's rail does not settle, as rail_10dbm |
-| hv_powerup | <= 3.3 V | 2.866 | 2.647 to 3.108 | schematic | met |
-| hv_ramp_fast | <= 3.3 V | 2.486 | 2.483 to 2.487 | schematic | met |
-| hv_ramp_slow | <= 3.3 V | 2.486 | 2.483 to 2.487 | schematic | met |
-| hv_threshold | <= 3.3 V | 2.119 | 2.11 to 2.127 | schematic | met |
-| hv_quiescent | <= 3.3 V | 2.5 | 2.5 | schematic | met |
-| hv_limiter_loop | <= 3.3 V | 2.941 | 2.932 to 2.957 | schematic | met |
+| vce_powerup | <= 1.5 V | 0.7898 | 0.7285 to 0.8368 | schematic | met |
+| vce_ramp_fast | <= 1.5 V | 0.6789 | 0.6222 to 0.7238 | schematic | met |
+| vce_ramp_slow | <= 1.5 V | 0.6811 | 0.6223 to 0.7252 | schematic | met |
+| vce_threshold | <= 1.5 V | 0.5844 | 0.5289 to 0.6259 | schematic | met |
+| vce_quiescent | <= 1.5 V | 0.6846 | 0.6265 to 0.7284 | schematic | met |
+| vce_limiter_loop | <= 1.5 V | 0.7858 | 0.7206 to 0.8322 | schematic | met |
+| vce_noise | <= 1.5 V | 0.4344 | 0.3599 to 0.4917 | schematic | met |
+| hv_rf_0dbm | <= 3.3 V | 2.927 | 2.908 to 2.935 | schematic | met |
+| hv_rf_10dbm | <= 3.3 V | none | none | none | pending: no figure while rf_10dbm's rail does not settle, as rail_10dbm; the highest voltage there is the rail itself, 3.241 V at ss_cold |
+| hv_powerup | <= 3.3 V | 2.917 | 2.917 to 3.072 | schematic | met |
+| hv_ramp_fast | <= 3.3 V | 2.486 | 2.483 to 2.488 | schematic | met |
+| hv_ramp_slow | <= 3.3 V | 2.486 | 2.483 to 2.488 | schematic | met |
+| hv_threshold | <= 3.3 V | 2.118 | 2.11 to 2.126 | schematic | met |
+| hv_quiescent | <= 3.3 V | 2.5 | 2.5 to 2.5 | schematic | met |
+| hv_limiter_loop | <= 3.3 V | 2.899 | 2.875 to 2.909 | schematic | met |
 | hv_noise | <= 3.3 V | 2.004 | 1.996 to 2.01 | schematic | met |
 | hv_halfwave | <= 3.3 V | 1.226 | 1.159 to 1.277 | schematic | met |
 | fullwave_gain | >= 1.5 | 1.078 | 0.9971 to 1.182 | schematic | stretch, missed |
-| threshold_noise | <= 2 mV | 0.4112 | 0.3818 to 0.436 | schematic | stretch, met |
+| threshold_noise | <= 2 mV | 0.4247 | 0.3909 to 0.4588 | schematic | stretch, met |
 | diode_leak (project) | <= 0.01 | 1.094e-08 | 1.094e-08 to 1.044e-06 | configured | met |
-| limiter_pm_cext (project) | >= 45 deg | 57.98 to 70.87 | 49.18 to 80.27 | schematic | met |
-| brokaw_trip (project) | >= 1.025 V, <= 1.055 V | 1.043 | 1.04 to 1.046 | schematic | met |
-| clamp_released (project) | >= 2.75 V, <= 3.05 V | 2.944 to 2.973 | 2.93 to 3.107 | schematic | pending: at ss_cold the clamp at 3.5 mA is 3.107 V, over 3.05 V (2.961 V at 10 uA); the shunt needs more gate drive or width when slow and cold |
-| clamp_reset (project) | >= 2.75 V, <= 3.05 V | 2.823 to 2.851 | 2.815 to 2.862 | schematic | met |
-| notch_rail_peak (project) | <= 3.3 V | none | none | none | pending: the limiter does not hold the clamp at carrier speed, as rail_0dbm; in the notch run at tt the rail reached 3.77 V before the notch, and 1.5 us into the notch the solver diverged: the antenna-side pump nodes of stage 1 to 4 grew apart by about half each 55 ps step from 0.28 V (n1 up, p1 down, with no carrier), so the rail swung between 0.09 and 3.3 V and a multiplier PMOS showed 7669 V. The post now gives no figure from a run past 50 V, so every notch row has none until the divergence is found |
-| notch_rail_min (project) | >= 2.08 V | none | none | none | pending: no figure from the diverged notch run (0.09 V before the post refused it), as notch_rail_peak |
-| notch_nrst (project) | >= 0.9 | none | none | none | pending: no figure from the diverged notch run (0.68 before the post refused it), as notch_rail_peak |
-| vce_notch (project) | <= 1.5 V | none | none | none | pending: no figure from the diverged notch run (1.01 V before the post refused it, not to be trusted), as notch_rail_peak |
-| hv_notch (project) | <= 3.3 V | none | none | none | pending: no figure from the diverged notch run (7669 V), as notch_rail_peak; before the divergence the rail alone passed 3.3 V |
-| vce_clamp (project) | <= 1.5 V | 0.8533 | 0.7823 to 0.9099 | schematic | met |
-| hv_clamp (project) | <= 3.3 V | 3.161 | 3.117 to 3.245 | schematic | met |
-| vce_brokaw_trip (project) | <= 1.5 V | 0.4958 | 0.4253 to 0.5507 | schematic | met |
+| limiter_pm_cext (project) | >= 45 deg | 56.69 to 72.78 | 56.69 to 89.25 | schematic | met |
+| brokaw_trip (project) | >= 1.025 V, <= 1.055 V | 1.043 | 1.039 to 1.046 | schematic | met |
+| clamp_released (project) | >= 2.75 V, <= 3.05 V | 2.902 to 2.922 | 2.856 to 2.934 | schematic | met |
+| clamp_reset (project) | >= 2.75 V, <= 3.05 V | 2.786 to 2.804 | 2.763 to 2.818 | schematic | met |
+| notch_rail_peak (project) | <= 3.3 V | 2.988 | 2.988 | schematic | met |
+| notch_rail_min (project) | >= 2.08 V | 2.541 | 2.541 | schematic | met |
+| notch_nrst (project) | >= 0.9 | 0.9705 | 0.9705 | schematic | met |
+| vce_notch (project) | <= 1.5 V | 0.8059 | 0.8059 | schematic | met |
+| hv_notch (project) | <= 3.3 V | 3.034 | 3.034 | schematic | met |
+| vce_clamp (project) | <= 1.5 V | 0.7891 to 0.7926 | 0.716 to 0.8374 | schematic | met |
+| hv_clamp (project) | <= 3.3 V | 2.917 to 2.924 | 2.856 to 2.938 | schematic | met |
+| vce_brokaw_trip (project) | <= 1.5 V | 0.4955 | 0.4222 to 0.5507 | schematic | met |
 | hv_brokaw_trip (project) | <= 3.3 V | 2 | 2 to 2.001 | schematic | met |
 | hv_stage (project) | <= 3.3 V | 1.5 | 1.5 | configured | met |
+| limiter_peak_10dbm (project) | <= 3.3 V | 3.039 | 3.032 to 3.04 | schematic | met |
+| limiter_settle_10dbm (project) | <= 2 us | 1.201 | 0.7748 to 1.319 | schematic | met |
+| limiter_peak_start (project) | <= 3.3 V | 2.968 | 2.928 to 3.269 | schematic | met |
+| limiter_settle_start (project) | <= 2 us | 1.451 | 1.451 to 3.638 | schematic | pending: +10 dBm from a discharged rail on the Norton equivalent settles within 20 mV in 1.45 us at tt but 3.64 us at ss_cold and 2.16 us at ff_hot (bench norton in CI's run of commit f6caeb2; peaks 2.93 to 3.27 V): the start-up hold lets go when the comparator is biased, at a rail about 1 V apart between the corners, and the integrator then needs about 1.7 us a time constant, which the phase margin at 10 uA with 1 nF outside does not let shrink. Three release schemes are recorded in the design notes |
+| limiter_peak_step_up (project) | <= 3.3 V | 2.988 | 2.988 to 2.995 | schematic | met |
+| limiter_settle_step_up (project) | <= 2 us | 1.11 | 0.7263 to 1.31 | schematic | met |
+| limiter_settle_step_down (project) | <= 2 us | 1.13 | 0.7297 to 1.29 | schematic | met |
 | release_weak_feed (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
-| vce_weak_feed (project) | <= 1.5 V | 0.6647 | 0.5476 to 0.7419 | schematic | met |
-| hv_weak_feed (project) | <= 3.3 V | 2.422 | 2.182 to 2.554 | schematic | met |
+| vce_weak_feed (project) | <= 1.5 V | 0.6683 | 0.5516 to 0.746 | schematic | met |
+| hv_weak_feed (project) | <= 3.3 V | 2.435 | 2.198 to 2.57 | schematic | met |
 | assert_feed_stop (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
 | reset_low_feed_stop (project) | <= 0.1 | 0 | 0 | schematic | met |
-| vce_fall_feed (project) | <= 1.5 V | 0.8934 | 0.814 to 0.9615 | schematic | met |
-| hv_fall_feed (project) | <= 3.3 V | 3.325 | 3.243 to 3.428 | schematic | pending: the rail peaks at 3.47 V (ss_cold) and 3.35 V (tt) on the extracted core while the limiter catches the feed rising to 86 uA over 30 us, before the feed stops; the limiter's, as clamp_released and limiter_norton |
+| vce_fall_feed (project) | <= 1.5 V | 0.7887 | 0.7277 to 0.8349 | schematic | met |
+| hv_fall_feed (project) | <= 3.3 V | 2.913 | 2.909 to 2.919 | schematic | met |
 | assert_fall_ramp (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
 | reset_low_fall_ramp (project) | <= 0.1 | 0 | 0 | schematic | met |
-| vce_fall_ramp (project) | <= 1.5 V | 0.6814 | 0.6218 to 0.7365 | schematic | met |
-| hv_fall_ramp (project) | <= 3.3 V | 2.487 | 2.485 to 2.488 | schematic | met |
+| vce_fall_ramp (project) | <= 1.5 V | 0.6814 | 0.6223 to 0.7329 | schematic | met |
+| hv_fall_ramp (project) | <= 3.3 V | 2.488 | 2.485 to 2.489 | schematic | met |
 | assert_fall_fast (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
-| reset_low_fall_fast (project) | <= 0.1 | 0 | 0 to 1.018 | schematic | pending: NRST is still at the rail 1 us after the 1 V/us fall passes 1.92 V at ss_cold on the extracted core (1.0175 of the rail; reset asserts about 0.7 us late): CASM falls 0.86 V within the fall, the cascodes turn off until the collector nodes (XCC1 on c1, the Q2 junctions on c2) have slewed down on the 0.1 to 0.2 uA of Q1 and Q2, and la and lb ride up to 0.2 V above the rail meanwhile; met at tt and ff_hot, and the schematic core was late too (1.017) |
-| vce_fall_fast (project) | <= 1.5 V | 0.6814 | 0.6218 to 0.8415 | schematic | met |
-| hv_fall_fast (project) | <= 3.3 V | 2.494 | 2.493 to 2.494 | schematic | met |
+| reset_low_fall_fast (project) | <= 0.1 | 0 | 0 | schematic | met |
+| vce_fall_fast (project) | <= 1.5 V | 0.7033 | 0.6224 to 0.8699 | schematic | met |
+| hv_fall_fast (project) | <= 3.3 V | 2.495 | 2.494 to 2.495 | schematic | met |
 | release_repower (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
 | reset_low_repower (project) | <= 0.1 | 0 | 0 | schematic | met |
-| vce_repower (project) | <= 1.5 V | 0.6748 | 0.6206 to 0.8084 | schematic | met |
-| hv_repower (project) | <= 3.3 V | 2.486 | 2.483 to 2.487 | schematic | met |
+| vce_repower (project) | <= 1.5 V | 0.673 | 0.6206 to 0.8211 | schematic | met |
+| hv_repower (project) | <= 3.3 V | 2.486 | 2.483 to 2.488 | schematic | met |
 <!-- RESULTS end -->
 
 ## Set-up
@@ -241,37 +248,40 @@ between each pair of nets into one (2,551 capacitors in the Brokaw between
 
 ## CPU time
 
-CI took 2703 s of wall time on 8 cores in its run of commit 0f9d493 on a clean
+CI took 1423 s of wall time on 8 cores in its run of commit f6caeb2 on a clean
 clone with an empty HOME (SIGNOFF PASS for core, SIGNOFF OPEN for mahpor),
-and its benches took 16,076 CPU-seconds, over the 11,000 of the budget
-(listed as ci_time). The table gives ngspice's analysis time from that run,
-one thread a run, with eight runs sharing the machine, which makes each run
-slower than it is alone (powerup at ff_hot took 1,119 s in a scratch run
-beside five others). powerup, rf_10dbm and notch are over their budgets a
-run, because a carrier cycle of the whole macro still costs about 0.3 s, and
-a threshold run takes about 25 s against 5 s.
+and its benches took 8,329 CPU-seconds of ngspice analysis, inside the 11,000
+of the budget. The table gives ngspice's analysis time from that run, one
+thread a run, with up to eight runs sharing the machine. The carrier benches
+are still over their ceilings a run (powerup, rf_10dbm, notch and rf_0dbm),
+and a threshold run takes about 9 s against 5 s, listed as ci_time. The
+norton runs printed no analysis time in that run; the bench prints it since
+commit 434f258, and a scratch run at tt took 17 s.
 
 <!-- CPU start -->
 | Bench | tt: runs, CPU (s) | ss_cold: runs, CPU (s) | ff_hot: runs, CPU (s) | All corners (s) |
 |---|---|---|---|---|
-| brokaw_trip | 1, 4 | 1, 5 | 1, 3 | 12 |
-| clamp | 2, 59 | 2, 62 | 2, 61 | 181 |
-| fall_fast | 1, 17 | 1, 17 | 1, 13 | 46 |
-| fall_feed | 1, 20 | 1, 18 | 1, 20 | 57 |
-| fall_ramp | 1, 19 | 1, 19 | 1, 14 | 52 |
-| halfwave | 1, 28 | 1, 28 | 1, 25 | 81 |
-| limiter_loop | 5, 2 | 5, 6 | 5, 6 | 14 |
-| noise | 1, 1 | 1, 1 | 1, 1 | 2 |
-| notch | 1, 739 | none | none | 739 |
-| powerup | 1, 1724 | 1, 1928 | 1, 1698 | 5351 |
-| quiescent | 1, 6 | 1, 6 | 1, 5 | 17 |
-| ramp_fast | 1, 7 | 1, 8 | 1, 7 | 22 |
-| ramp_slow | 1, 8 | 1, 8 | 1, 8 | 24 |
-| repower | 1, 21 | 1, 20 | 1, 19 | 59 |
-| rf_0dbm | 1, 502 | 1, 488 | 1, 493 | 1482 |
-| rf_10dbm | 1, 1557 | 1, 1566 | 1, 1601 | 4725 |
+| brokaw_trip | 1, 2 | 1, 2 | 1, 1 | 5 |
+| clamp | 2, 23 | 2, 27 | 2, 22 | 73 |
+| fall_fast | 1, 7 | 1, 7 | 1, 7 | 21 |
+| fall_feed | 1, 8 | 1, 9 | 1, 7 | 24 |
+| fall_ramp | 1, 8 | 1, 8 | 1, 7 | 22 |
+| halfwave | 1, 13 | 1, 14 | 1, 12 | 39 |
+| limiter_loop | 5, 2 | 5, 3 | 5, 2 | 8 |
+| noise | 1, 0 | 1, 1 | 1, 0 | 1 |
+| norton | 1, 0 | 1, 0 | 1, 0 | 0 |
+| notch | 1, 439 | none | none | 439 |
+| powerup | 1, 1335 | 1, 1381 | 1, 1127 | 3843 |
+| quiescent | 1, 3 | 1, 3 | 1, 3 | 8 |
+| ramp_fast | 1, 3 | 1, 4 | 1, 3 | 10 |
+| ramp_slow | 1, 3 | 1, 4 | 1, 3 | 10 |
+| repower | 1, 13 | 1, 12 | 1, 10 | 35 |
+| rf_0dbm | 1, 265 | 1, 249 | 1, 239 | 753 |
+| rf_10dbm | 1, 647 | 1, 608 | 1, 676 | 1931 |
 | stage | 1, 0 | 1, 0 | 1, 0 | 0 |
-| threshold | 41, 1062 | 41, 1183 | 41, 924 | 3169 |
-| weak_feed | 1, 17 | 1, 15 | 1, 12 | 44 |
-| all benches | | | | 16076 |
+| threshold | 41, 367 | 41, 413 | 41, 309 | 1088 |
+| weak_feed | 1, 5 | 1, 6 | 1, 6 | 18 |
+| all benches | | | | 8329 |
+
+Runs that printed no analysis time: 21 (ff_hot/discharged, ff_hot/from_270, ff_hot/hold_0dbm_2.7, ff_hot/hold_0dbm_3.3, ff_hot/hold_10dbm_2.7, ff_hot/hold_10dbm_3.3, ff_hot/steps, ss_cold/discharged).
 <!-- CPU end -->
