@@ -405,8 +405,9 @@ Rail not settled at +10 dBm within the run
    long enough to settle costs about 1,700 CPU-seconds.
 
 Clamp spread under mismatch
-   Seen: make clamp-spread (doc/clamp_spread.md, commit 4d87315) gives 65 to
-   87 mV sigma over 40 samples at each corner, so mean +/- 3 sigma leaves
+   Seen: make clamp-spread at commit 4d87315 gave 65 to 87 mV sigma over 40
+   samples at each corner (94 to 106 mV at ff_hot at commit 7e9b699, whose
+   run is in doc/clamp_spread.md), so mean +/- 3 sigma leaves
    2.75 to 3.05 V in every case. With one device type mismatched at a time
    (tt, 3.5 mA) MOS gives 68 mV, npn13G2 40 mV and resistors 8 mV. Cause:
    the pair's collector currents move only about 10% for 0.17 V of rail, so
