@@ -500,6 +500,19 @@ These were built and run in scratch copies of the tree (``signoff sim
 signoff/mahpor.toml BENCH --corner CORNER``, schematic unless named) and are
 not in the tree. Each is kept here with what it showed.
 
+Degenerated mirrors in the limiter
+   Each mirror device of the limiter's comparator and integrator was given a
+   source resistor with 0.1 V across it (500 kohm at 0.2 uA, and MREP's
+   scaled to match), with 0.3 pF instead of 0.2 pF on VH to keep the phase
+   margin at 10 uA when slow and cold (43.8 degrees without it, 52 with it).
+   make clamp-spread on it (branch mirror, commit 463466e) gave 35 to 45 mV
+   sigma against 65 to 106 mV, two cases of twelve inside the window, and on
+   the Norton bench peaks of 2.95 to 3.01 V. It stayed out because CI's run
+   of that commit failed: rf_0dbm drifted 2.36 mV/us (tt) and 4.73 mV/us at
+   the end of its 3000 cycles, over the 2 mV/us its post allows, since the
+   larger VH capacitor slows the integrator's last trim. The next step is a
+   longer rf_0dbm run or a start nearer the clamp with this limiter.
+
 Vertical PNP in every multiplier diode
    Seen: with the kit's pnpMPA on each anode (and the PSP drain junction
    set to zero, so it is not counted twice) bench stage gives 2.7% (tt) and
