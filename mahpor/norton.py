@@ -15,8 +15,9 @@ import sys
 
 import numpy as np
 
+from . import waveform
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CARRIER_HZ = 915e6
 STAGES = 6
 
 # HELD RAIL
@@ -35,8 +36,8 @@ FINAL_WINDOW = 0.3e-6
 START_FRACTION = 0.9
 
 
-class NortonError(Exception):
-    pass
+# One error for a bad waveform and a bad run, so that main reports both.
+NortonError = waveform.WaveformError
 
 
 def norton(low_v, low_a, high_v, high_a):
@@ -54,14 +55,9 @@ def norton(low_v, low_a, high_v, high_a):
 
 
 def _check(time, rail):
-    time = np.asarray(time, dtype=float)
-    rail = np.asarray(rail, dtype=float)
-    if time.ndim != 1 or time.size < 3 or time.shape != rail.shape:
-        raise NortonError("the rail waveform is missing or has the wrong shape")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(rail))):
-        raise NortonError("the rail waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise NortonError("the time axis does not rise")
+    time, (rail,) = waveform._check(time, rail)
+    if time.size < 3:
+        raise NortonError("the rail waveform has under three points")
     return time, rail
 
 
@@ -127,7 +123,7 @@ def multiplier_deck(power_w, rail_v):
     nodes = [f"v(xmult.s{k})={k * step:.4f}" for k in range(1, STAGES)]
     for k in range(1, STAGES + 1):
         nodes += [f"v(xmult.p{k})={(k - 0.5) * step:.4f}", f"v(xmult.n{k})={(k - 0.5) * step:.4f}"]
-    period = 1 / CARRIER_HZ
+    period = 1 / waveform.CARRIER_HZ
     stop = HOLD_CYCLES * period
     return "\n".join([
         f"multiplier held at {rail_v} V, {power_w * 1e3:g} mW available",

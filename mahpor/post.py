@@ -59,8 +59,8 @@ def bench_figures(kind, arguments, waves):
         lines = [f"releases = {waveform.releases(time, rail, nrst)}"]
         if kind == "powerup":
             # Reported, not judged: the release count stands either way, and
-            # powerup_settled in signoff/pending follows this line.
-            # the bench's settling detector stops the run below about 2.5 mV/us
+            # powerup_settled in signoff/pending follows this line. The
+            # bench's settling detector stops the run below about 2.5 mV/us.
             try:
                 settled, slope = waveform.settled_rail(time, rail, window=0.5e-6, max_drift=2.5e3)
                 lines.append(f"rail settled at {settled:.4f} V, drifting {slope * 1e-3:.3f} mV/us over the last 0.5 us")

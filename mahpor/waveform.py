@@ -17,6 +17,8 @@ def _check(time, *signals):
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 2:
         raise WaveformError("a waveform needs at least two points")
+    if not np.all(np.isfinite(time)):
+        raise WaveformError("time holds NaN or infinity")
     if np.any(np.diff(time) <= 0):
         raise WaveformError("time must increase")
     out = []
