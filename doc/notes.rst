@@ -395,6 +395,17 @@ TAPL read low on fast edges
    Brokaw's slew assist covers the 1 V/us fall, and the divider's own leg
    capacitors are not resized yet.
 
+Solver stalls after the limiter's redesign
+   Seen: with the new limiter, ramp_slow stalled at ss_cold at the release
+   (2.088 V, "timestep too small" in a Brokaw npn), the notch bench's
+   operating point at its 2.70 V start failed at tt and ss_cold with KLU,
+   and limiter_loop's operating point fell back on ngspice's 10 us transient
+   in some mismatch samples, leaving the rail near 1 V. Fix: ramp_slow runs
+   with KLU, which passed at every corner with the same figures (scratch
+   runs, commit 38358da); the notch bench sets gmin to 1e-10, about 70 pA
+   at 0.7 V; limiter_loop's fallback transient is 2 ms, which reaches the
+   clamp. The clamp-spread tool still counts a fallback sample as no clamp.
+
 Rail not settled at +10 dBm within the run
    Seen: rf_10dbm (3000 cycles, scratch runs on the limiter of commit
    38358da) peaks at 2.945 V (tt), 3.242 V (ss_cold) and 2.867 V (ff_hot),

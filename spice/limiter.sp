@@ -58,7 +58,7 @@ XRG G VSS VSS rhigh w=1u l=220u ; 300 kohm, takes MDP's first 2 uA so the shunt 
 
 * CEILING
 * VH stays below VR1, a replica of MDP's gate at the replica current, so
-* MDP idles near 50 nA and the knee sits about 0.2 V above the held rail.
+* MDP idles near 0.1 uA and the knee sits about 0.15 V above the held rail.
 XMRP VR1 VR1 VRAIL VRAIL sg13_hv_pmos w=20u l=0.5u ng=4 ; replica of MDP
 XMRC VC VC VR1 VRAIL sg13_hv_pmos w=1u l=2u ; replica of MCE
 XMREP VC N1 VSS VSS sg13_hv_nmos w=1u l=24u ; a quarter of the N1 current, about 0.1 uA
