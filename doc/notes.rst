@@ -343,14 +343,15 @@ Clamp not held at carrier speed
    2 uA, which RG takes, is mirrored 1:100 into the shunt. The comparator's
    integrator only moves VH, and a replica of MDP (MRP, MRC and MCE) keeps VH
    below the level where MDP idles near 0.1 uA, so the knee sits about
-   0.15 V above wherever the rail was last held. On the multiplier's Norton
-   equivalent (bench norton, commit d1e15b9, schematic limiter with the
-   extracted core) +10 dBm from 2.70 V peaks at 3.040 to 3.047 V and
-   settles within 20 mV in 1.16 to 1.70 us, and the steps between 0 dBm
-   and +10 dBm settle in 0.81 to 1.67 us. limiter_loop gives 49.9 to 92.6
+   0.15 V above wherever the rail was last held. In CI's run of commit
+   f6caeb2 (schematic limiter, extracted core), on the multiplier's Norton
+   equivalent (bench norton) +10 dBm from 2.70 V peaks at 3.032 to 3.040 V
+   and settles within 20 mV in 0.77 to 1.32 us, and the steps between 0 dBm
+   and +10 dBm settle in 0.73 to 1.31 us. limiter_loop gives 47.6 to 93.1
    degrees at 10 uA and 3.5 mA with none and 1 nF outside, clamp gives
-   2.857 to 2.934 V and limiter_loop 2.764 to 2.818 V with reset asserted,
-   and the whole macro draws 2.46 to 6.74 uA at 2.5 V (quiescent).
+   2.856 to 2.934 V and limiter_loop 2.763 to 2.818 V with reset asserted,
+   and the whole macro draws 3.93 uA at 2.5 V at tt (quiescent; 2.46 to
+   6.74 uA over the corners in scratch runs of commit a8f9f69).
 
 Shunt latched on at 0.8 to 1.4 V during start-up
    Seen: on the Norton bench from a discharged rail, the first hold (a PMOS
@@ -374,8 +375,9 @@ Knee released at the wrong rail from a discharged start
    the settled clamp up by 70 mV. Three runs of the Norton bench are
    recorded (an eightfold release current with 10 Mohm, the ratio detector,
    and a weak NMOS pull-down, which latched the shunt at 1.3 V). Open:
-   the discharged start peaks at 2.94 to 3.19 V but settles in 3.8 us at tt
-   and ss_cold, listed as limiter_settle_start. The integrator's time
+   with XCT in place the discharged start peaks at 2.93 to 3.27 V and
+   settles in 1.45 us (tt), 3.64 us (ss_cold) and 2.16 us (ff_hot) in CI's
+   run of commit f6caeb2, listed as limiter_settle_start. The integrator's time
    constant (about 1.7 us) cannot shrink far, since 0.3 pF on VH instead
    of 0.4 pF brings the phase margin at 10 uA with 1 nF outside near
    45 degrees, so the knee itself would have to be released within about
