@@ -230,9 +230,9 @@ signoff/pending under the key named.
      - Reset asserts late on a falling rail: at 0.25 V/us at 1.26 V
        (ss_cold).
      - serious
-     - XCC1 (23 um on the extracted core) makes a moving rail read low, XCB
-       holds the reference bias as the rail falls, the gain stage's mirrors
-       are 1.5 um long, and a release filter in the trigger keeps the rising
+     - XCC1 (35 um on the extracted core) makes a moving rail read low, XCB
+       holds the reference bias as the rail falls, the gain stage's PMOS
+       mirrors are 3 um long, and a release filter in the trigger keeps the rising
        ramps to one release. Assertion at 2.02 to 2.03 V on the 0.25 V/us
        fall and on the feed stop at every corner on the schematic core. On
        the extracted core every fall asserts once at every corner. The 1 V/us
@@ -262,6 +262,13 @@ signoff/pending under the key named.
      - Fixed. MNH is weak and MPH wide, so HYSG stays near the rail at a
        few hundred mV and MNR holds NRST low from 0.5 V.
      - Rows of bench repower, met at every corner on the extracted core.
+   * - R2-8
+     - At ss and 105 C the falling threshold's mean plus 3 sigma reaches
+       2.096 V, and no bench took the statistic there.
+     - serious
+     - Q1 runs at twice Q2's current, the mirrors match better and R2/R1
+       centres the means: 1.978 to 2.053 V there.
+     - Row threshold_fall_hot.
    * - small
      - reset_ratio_max ignores up to 50 mV of rail before the release.
      - minor

@@ -433,7 +433,7 @@ def brokaw():
     channels = []
 
     # RESISTORS
-    r_unit = pcell("rppd", w="1u", l="55.3u", b=0)
+    r_unit = pcell("rppd", w="1u", l="82.95u", b=0)
     load = pcell("rppd", w="0.5u", l="50u", b=0)
     bias = pcell("rhigh", w="1u", l="42.5u", b=0)
     hold = pcell("rhigh", w="0.5u", l="50u", b=0)
@@ -450,28 +450,31 @@ def brokaw():
         for (low, high), column in zip(nets[half:], reversed(right)):
             bars.append((column, None, low, high))
 
-    load_a = chain("rla", "VRAIL", "la", 46)
+    # Side A's load is two strings, placed outermost and innermost about the
+    # centre, with side B's string between them, so all three share a centroid.
+    load_a1 = chain("rla1", "VRAIL", "la", 46)
+    load_a2 = chain("rla2", "VRAIL", "la", 46)
     load_b = chain("rlb", "VRAIL", "lb", 46)
-    r1 = chain("r1", "e2", "e1", 10)
-    r2 = chain("r2", "e1", "VSS", 45)
-    mirrored(load_a, list(range(0, 23)), list(range(124, 147)))
-    bars[:] = [(c, load, a, b) for c, _, a, b in bars]
-    start = len(bars)
-    mirrored(load_b, list(range(23, 46)), list(range(101, 124)))
-    bars[start:] = [(c, load, a, b) for c, _, a, b in bars[start:]]
-    start = len(bars)
-    for (low, high), column in zip(r2[:22], range(46, 68)):
+    r1 = chain("r1", "e2", "e1", 8)
+    r2 = chain("r2", "e1", "VSS", 17)
+    for nets, left, right in ((load_a2, range(0, 23), range(140, 163)), (load_b, range(23, 46), range(117, 140)),
+                              (load_a1, range(46, 69), range(94, 117))):
+        start = len(bars)
+        mirrored(nets, list(left), list(right))
+        bars[start:] = [(c, load, a, b) for c, _, a, b in bars[start:]]
+    for (low, high), column in zip(r2[:8], range(69, 77)):
         bars.append((column, r_unit, low, high))
-    for (low, high), column in zip(r1, range(68, 78)):
+    for (low, high), column in zip(r1, range(77, 85)):
         bars.append((column, r_unit, low, high))
-    for (low, high), column in zip(r2[22:], range(78, 101)):
+    for (low, high), column in zip(r2[8:], range(85, 94)):
         bars.append((column, r_unit, low, high))
-    for (low, high), column in zip(chain("rb", "nbias", "VSS", 8), range(149, 157)):
+    for (low, high), column in zip(chain("rb", "nbias", "VSS", 8), range(165, 173)):
         bars.append((column, bias, low, high))
-    for (low, high), column in zip(chain("rh", "VRAIL", "held", 8), range(158, 166)):
+    for (low, high), column in zip(chain("rh", "VRAIL", "held", 8), range(174, 182)):
         bars.append((column, hold, low, high))
     resistor_nets = ["VRAIL", "VSS", "la", "lb", "e1", "e2", "nbias", "held"]
-    lower = Channel(cell, 57.0, resistor_nets)
+    tallest = max(heads(bar)[1][1] for bar in (r_unit, load, bias, hold))
+    lower = Channel(cell, tallest + 1.27, resistor_nets)
     resistor_row(cell, bars, lower, set(resistor_nets))
     channels.append(lower)
 
@@ -485,7 +488,7 @@ def brokaw():
     tap(cell, "ptap1", x, row_y, middle, "VSS")
     x += 2.5
     first_mos = x
-    x = mos(cell, "nmosHV", x, row_y, 2, 1, middle, "c1", "CASM", "la")
+    x = mos(cell, "nmosHV", x, row_y, 4, 1, middle, "c1", "CASM", "la")
     x = mos(cell, "nmosHV", x, row_y, 2, 1, middle, "c2", "CASM", "lb")
     x = mos(cell, "nmosHV", x, row_y, 10, 4, middle, "tail", "la", "OUTN")
     x = mos(cell, "nmosHV", x, row_y, 10, 4, middle, "tail", "lb", "OUTP")
@@ -497,9 +500,9 @@ def brokaw():
         x = mos(cell, "nmosHV", x, row_y, 8, 2, middle, "nbias", "ngate", "pb")
     tap(cell, "ptap1", x, row_y, middle, "VSS")
     x += 2.5
-    x = mos(cell, "nmosHV", x, row_y, 3, 2, middle, "VSS", "slew", "slew")
-    x = mos(cell, "nmosHV", x, row_y, 2, 2, middle, "VSS", "slew", "c1")
-    x = mos(cell, "nmosHV", x, row_y, 2, 2, middle, "VSS", "slew", "c2")
+    x = mos(cell, "nmosHV", x, row_y, 6, 8, middle, "VSS", "slew", "slew")
+    x = mos(cell, "nmosHV", x, row_y, 8, 8, middle, "VSS", "slew", "c1")
+    x = mos(cell, "nmosHV", x, row_y, 4, 8, middle, "VSS", "slew", "c2")
     x = mos(cell, "nmosHV", x, row_y, 1, 1, middle, "VSS", "VSS", "q")
     box(cell, "ThickGateOx", first_mos - 0.7, row_y - 0.7, x - 0.5, row_y + 24.7)
     tap(cell, "ptap1", x, row_y, middle, "VSS")
@@ -518,10 +521,10 @@ def brokaw():
     x += 3.0
 
     # CAPACITORS
-    mim(cell, x + 2.0, row_y + 8.0, 23, risers, middle, "c1", "VSS")
-    mim(cell, x + 33.0, row_y + 8.0, 5, risers, middle, "q", "VSS")
-    mim(cell, x + 43.0, row_y + 8.0, 30, risers, middle, "ngate", "VSS")
-    mim(cell, x + 78.0, row_y + 8.0, 25, risers, middle, "held", "VSS")
+    mim(cell, x + 2.0, row_y + 8.0, 35, risers, middle, "c1", "VSS")
+    mim(cell, x + 45.0, row_y + 8.0, 5, risers, middle, "q", "VSS")
+    mim(cell, x + 55.0, row_y + 8.0, 30, risers, middle, "ngate", "VSS")
+    mim(cell, x + 90.0, row_y + 8.0, 25, risers, middle, "held", "VSS")
 
     # NPN ARRAY
     gap = 1.0

@@ -69,24 +69,29 @@ XQB30 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
 XQB31 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
 XQB32 c2 TAPM e2 VSS npn13G2 Nx=8 selft=0
 
-* Each resistor is drawn as series bars of the length shown (R1 and R2 of 55.3 um, the loads
+* Each resistor is drawn as series bars of the length shown (R1 and R2 of 82.95 um, the loads
 * of 50 um). One device of the summed length simulates the same value and mismatch, and LVS
 * merges the bars.
-XR1 e2 e1 VSS rppd w=1u l=553u ; ten 14.3 kohm bars, Vt ln 8 at 0.38 uA
+* Q1 runs at twice Q2's collector current, so delta Vbe is Vt ln 16 and the PTAT gain that
+* multiplies every Is draw is 7 instead of 9.3. That cuts the threshold's npn sigma by a
+* quarter at no extra instance. Side A is two copies of side B's load, cascode and assist.
+XR1 e2 e1 VSS rppd w=1u l=663.6u ; eight bars, Vt ln 16 at 0.42 uA in Q2
 
-XR2 e1 VSS VSS rppd w=1u l=2488.5u ; 45 of the same bars for zero TC on the kit card
+XR2 e1 VSS VSS rppd w=1u l=1410.15u ; 17 of the same bars for zero TC on the kit card
 
 * CASCODES AND LOADS
-XMC1 la CASM c1 VSS sg13_hv_nmos w=2u l=1u ; weak inversion at 1 uA, Vce under 1.5 V at 3.3 V
+XMC1 la CASM c1 VSS sg13_hv_nmos w=4u l=1u ; weak inversion at 2 uA, Vce under 1.5 V at 3.3 V
 XMC2 lb CASM c2 VSS sg13_hv_nmos w=2u l=1u
 
-XRLA VRAIL la VSS rppd w=0.5u l=2300u ; 46 bars make 1.2 Mohm, 0.45 V at the trip current
+XRLA1 VRAIL la VSS rppd w=0.5u l=2300u ; two strings of 46 bars, 0.6 Mohm
+XRLA2 VRAIL la VSS rppd w=0.5u l=2300u
 
-XRLB VRAIL lb VSS rppd w=0.5u l=2300u
+XRLB VRAIL lb VSS rppd w=0.5u l=2300u ; 46 bars make 1.2 Mohm, 0.5 V at the trip current
 
-* Q2 has 224 more units of collector junction than Q1. This capacitor gives c1 more than
-* the same displacement current, so a moving rail reads low.
-XCC1 c1 VSS cap_cmim w=23u l=23u ; 0.8 pF: at 21 um the feed stop asserted late, at 24 um the weak feed released three times (ss_cold)
+* Q2 has 224 more units of collector junction than Q1, and side A reads its displacement
+* current on half the load. This capacitor gives c1 more than twice c2's charge, so a
+* moving rail reads low.
+XCC1 c1 VSS cap_cmim w=35u l=35u ; 1.85 pF: at 32 um the feed stop and the 0.25 V/us fall asserted late, and a larger one delays the 1 V/us fall (ss_cold)
 
 * REFERENCE BIAS
 XMPB1 pb pb VRAIL VRAIL sg13_hv_pmos w=2u l=4u ; long for output resistance
@@ -123,9 +128,9 @@ XCQ q VSS cap_cmim w=5u l=5u ; keeps q low against the gate coupling of MST on a
 XMPF slew pb held VRAIL sg13_hv_pmos w=1u l=4u ; a few nA at rest, set by the drop on XRH
 XRH VRAIL held VSS rhigh w=0.5u l=400u ; eight bars of 50 um, about 1.1 Mohm
 XCF held VSS cap_cmim w=25u l=25u ; 0.9 pF; at 30 um held still lagged the power-up and reset came later
-XMNS slew slew VSS VSS sg13_hv_nmos w=3u l=2u ; each side gets 2/3 of MPF's current
-XMNS1 c1 slew VSS VSS sg13_hv_nmos w=2u l=2u
-XMNS2 c2 slew VSS VSS sg13_hv_nmos w=2u l=2u
+XMNS slew slew VSS VSS sg13_hv_nmos w=6u l=8u ; side B gets 2/3 of MPF's current, side A 4/3
+XMNS1 c1 slew VSS VSS sg13_hv_nmos w=8u l=8u ; twice MNS2 for side A; long, since their mismatch at rest reads as a collector current error
+XMNS2 c2 slew VSS VSS sg13_hv_nmos w=4u l=8u
 
 * SECOND STAGE
 XMNA OUTN la tail VSS sg13_hv_nmos w=10u l=4u ; large area for offset

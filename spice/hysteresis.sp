@@ -1,20 +1,20 @@
 .subckt hysteresis VRAIL VSS OUTP OUTN HYSG NRST
 
 * LOADS OF THE SECOND STAGE
-XMPDP OUTP OUTP VRAIL VRAIL sg13_hv_pmos w=4u l=1.5u ng=4 ; four fingers in every mirror device, for matching
-XMPDN OUTN OUTN VRAIL VRAIL sg13_hv_pmos w=4u l=1.5u ng=4
+XMPDP OUTP OUTP VRAIL VRAIL sg13_hv_pmos w=2u l=3u ; moderate inversion: at 1 by 6 um the 1 V/us fall asserted 0.13 us later, at 4 by 1.5 um the weak feed released three times (ss_cold)
+XMPDN OUTN OUTN VRAIL VRAIL sg13_hv_pmos w=2u l=3u
 
 * GAIN STAGE
-* Every mirror is 1.5 um long, so that y reaches the trigger within about 0.3 us of the
-* comparator's crossing on a rail falling at 0.25 V/us. At 4 um it took 0.9 us.
+* The mirrors are short enough that y reaches the trigger within about 0.3 us of the
+* comparator's crossing on a rail falling at 0.25 V/us. At 4 um and four fingers it took 0.9 us.
 * A comparator that wakes with both currents large lands in reset, because the release
 * side pulls y down through two mirrors.
 * At balance the pair below draws twice the second stage's half current, and more than
 * about 0.3 uA at the rising threshold held the weak feed's rail there at ff_hot.
-XMPY y OUTN VRAIL VRAIL sg13_hv_pmos w=4u l=1.5u ng=4 ; 1:1, as MPDN
-XMPX x OUTP VRAIL VRAIL sg13_hv_pmos w=4u l=1.5u ng=4 ; 1:1, as MPDP
-XMNX x x VSS VSS sg13_hv_nmos w=8u l=1.5u ng=4
-XMNY y x VSS VSS sg13_hv_nmos w=8u l=1.5u ng=4 ; balances MPY at equal currents
+XMPY y OUTN VRAIL VRAIL sg13_hv_pmos w=2u l=3u ; 1:1, as MPDN
+XMPX x OUTP VRAIL VRAIL sg13_hv_pmos w=2u l=3u ; 1:1, as MPDP
+XMNX x x VSS VSS sg13_hv_nmos w=1u l=12u ; narrow and long, in strong inversion, so its Vt mismatch moves the current ratio a third as much
+XMNY y x VSS VSS sg13_hv_nmos w=1u l=12u ; balances MPY at equal currents
 
 * With no current in OUTP and OUTN the mirrors leak alike, and this off device tips y high.
 XMPL y VRAIL VRAIL VRAIL sg13_hv_pmos w=4u l=0.5u ; off, leaks more than MNY

@@ -223,7 +223,10 @@ at ss_cold and the devices dissipate microwatts.
 The Brokaw core and the divider are drawn from the kit's device cells by
 layout/core.py. Q1 and Q2 (32 single units and 32 units of eight emitters)
 form one mirrored common-centroid array inside a ring of shorted dummies, and
-the loads, R1, R2 and the bias resistor are series bars. The divider's 200
+the loads, R1, R2 and the bias resistor are series bars. Q1 runs at twice Q2's
+collector current, so its load is two strings of 46 bars beside Q2's one,
+placed outermost and innermost about the row's centre with Q2's string
+between them, so that the three share a centroid. The divider's 200
 rhigh units are interdigitated in mirrored clusters, so each tap's upper and
 lower legs share a centroid, with two dummies at each end and the trim
 switches and leg capacitors above. The schematic writes each run of bars
@@ -231,7 +234,7 @@ between taps as one device of the summed length, which LVS merges.
 
 | Cell | Size | Area |
 |---|---|---|
-| brokaw | 314.7 x 241.0 um | 75,830 um2 |
+| brokaw | 364.6 x 271.8 um | 99,102 um2 |
 | divider | 407.4 x 132.4 um | 53,944 um2 |
 
 ![Drawn core: divider (left) and Brokaw core (right)](layout/core.png)
