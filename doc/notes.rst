@@ -600,8 +600,9 @@ Crossing runs
    doc/crossings.md was written by ``make crossings`` on the circuits of
    commit 2d29a14 (stage, brokaw_trip, limiter_loop, ramp_fast and the
    threshold bench without mismatch at ss and 105 C, ff and -40 C, and each
-   transistor corner against the other passive corner). Every row of those
-   benches was met there, so no block needed mending.
+   transistor corner against the other passive corner). The threshold bench
+   ran there with nominal devices, so threshold_fall was not judged at those
+   corners. Every other row of those benches was met there.
 
 Falling threshold at 105 C
    Seen: at ss and 105 C (the ss_cold corner at 105 C) the 40-run set of

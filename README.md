@@ -38,8 +38,9 @@ falling-rail, re-power, weak-feed, quiescent current and the limiter's loop
 stability meet their rows. The limiter holds the clamp at carrier speed: at
 0 dBm the rail settles at the clamp, and through a 2 us carrier notch at
 +10 dBm it stays between 2.5 and 3.0 V. At +10 dBm from a discharged rail it
-peaks under 3.3 V but settles too slowly for the run (rail_10dbm), and
-mismatch spreads its clamp beyond its window (doc/clamp_spread.md). Every
+peaks under 3.3 V but settles too slowly for the run (rail_10dbm) and
+overstresses XMSL in the hysteresis stage (hv_rf_10dbm), and mismatch spreads
+its clamp beyond its window (doc/clamp_spread.md). Every
 figure not met, and every part of the specification not built yet, is listed
 in signoff/pending with its reason. The design review is in
 doc/design_review.rst and each design failure met so far in doc/notes.rst.
@@ -80,7 +81,7 @@ because part of the macro is not drawn yet. Rows with mismatch samples show the 
 | vce_limiter_loop | <= 1.5 V | 0.7858 | 0.7206 to 0.8322 | schematic | met |
 | vce_noise | <= 1.5 V | 0.4344 | 0.3599 to 0.4917 | schematic | met |
 | hv_rf_0dbm | <= 3.3 V | 2.927 | 2.908 to 2.935 | schematic | met |
-| hv_rf_10dbm | <= 3.3 V | none | none | none | pending: no figure while rf_10dbm's rail does not settle, as rail_10dbm; the highest voltage there is the rail itself, 3.241 V at ss_cold |
+| hv_rf_10dbm | <= 3.3 V | none | none | none | pending: fails: as the rail rises at +10 dBm, node sl of the hysteresis stage falls several volts below VSS, so XMSL carries well over 3.3 V at every corner; the post prints no stress figure while the run has not settled |
 | hv_powerup | <= 3.3 V | 2.917 | 2.917 to 3.072 | schematic | met |
 | hv_ramp_fast | <= 3.3 V | 2.486 | 2.483 to 2.488 | schematic | met |
 | hv_ramp_slow | <= 3.3 V | 2.486 | 2.483 to 2.488 | schematic | met |
@@ -178,7 +179,7 @@ extraction uses the Magic and Netgen that `signoff` runs.
 Every bench carries the whole macro unless the table says otherwise, and
 every deck prints the highest npn13G2 collector-emitter voltage (vce_max_v)
 and the highest voltage across any terminal pair of an sg13_hv device
-(hv_max_v).
+(hv_max_v). The post drops both from a carrier run that has not settled.
 
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
