@@ -46,7 +46,7 @@ in signoff/pending with its reason. The design review is in
 doc/design_review.rst and each design failure met so far in doc/notes.rst.
 
 The table is written by `make results` (tools/results.py) from the sign-off
-run of CI (`bash .ci/run`) on a clean clone of commit f6caeb2 with an empty HOME,
+run of CI (`bash .ci/run`) on a clean clone of commit 293f0cf with an empty HOME,
 whose last line was SIGNOFF OPEN. Every run in it simulates the Brokaw core
 and the divider from their extracted netlists and the other blocks from the
 schematic. The sign-off labels such a run "schematic" in the Netlist column,
@@ -60,79 +60,80 @@ because part of the macro is not drawn yet. Rows with mismatch samples show the 
 | powerup_tt | >= 1, <= 1 | 1 | 1 | schematic | met |
 | rail_10dbm | <= 3.3 V | none | none | none | pending: the rail peaks under 3.3 V at carrier speed, 2.945 V (tt), 3.241 V (ss_cold, 0.9 us after the envelope is up) and 2.866 V (ff_hot) in CI's run of commit f6caeb2, but has not settled by the end of the 3000 cycles, so the post gives no figure: the start-up hold lets the knee go 0.1 to 0.3 V from the clamp and the integrator trims it at 10 to 50 mV/us, and when reset releases near 2.9 us the clamp moves up about 0.11 V as the hysteresis segment leaves the divider. Settling would take about 8 us of carrier, some 1,700 CPU-seconds a run against the budget's 480 (design notes) |
 | rail_0dbm | >= 2.4 V | 2.905 | 2.9 to 2.911 | schematic | met |
-| threshold_fall | >= 1.92 V, <= 2.08 V | 1.962 to 2.052 | 1.944 to 2.055 | schematic | met |
-| hysteresis | >= 50 mV, <= 120 mV | 84.92 | 82.94 to 86.72 | schematic | met |
+| threshold_fall | >= 1.92 V, <= 2.08 V | 1.967 to 2.028 | 1.95 to 2.032 | schematic | met |
+| hysteresis | >= 50 mV, <= 120 mV | 82.66 | 81.86 to 83.87 | schematic | met |
 | release_fast | >= 1, <= 1 | 1 | 1 | schematic | met |
 | reset_low_fast | <= 0.1 | 0 | 0 | schematic | met |
-| startup_fast | <= 1.8 V | 1.516 | 1.514 to 1.625 | schematic | met |
+| startup_fast | <= 1.8 V | 1.52 | 1.52 to 1.625 | schematic | met |
 | release_slow | >= 1, <= 1 | 1 | 1 | schematic | met |
 | reset_low_slow | <= 0.1 | 0 | 0 | schematic | met |
-| startup_slow | <= 1.8 V | 0.8967 | 0.8967 to 1.217 | schematic | met |
-| iq | <= 8 uA | 3.932 | 3.932 | schematic | met |
+| startup_slow | <= 1.8 V | 0.8979 | 0.8979 to 1.206 | schematic | met |
+| iq | <= 8 uA | 4.76 | 4.76 | schematic | met |
 | model_threshold | <= 15 mV | none | none | none | pending: the model and its bench are not built yet |
 | limiter_pm | >= 45 deg | 63.9 to 93.07 | 47.63 to 93.07 | schematic | met |
 | vce_rf_0dbm | <= 1.5 V | 0.7866 | 0.727 to 0.8308 | schematic | met |
 | vce_rf_10dbm | <= 1.5 V | none | none | none | pending: no figure while rf_10dbm's rail does not settle, as rail_10dbm |
-| vce_powerup | <= 1.5 V | 0.7898 | 0.7285 to 0.8368 | schematic | met |
-| vce_ramp_fast | <= 1.5 V | 0.6789 | 0.6222 to 0.7238 | schematic | met |
-| vce_ramp_slow | <= 1.5 V | 0.6811 | 0.6223 to 0.7252 | schematic | met |
-| vce_threshold | <= 1.5 V | 0.5844 | 0.5289 to 0.6259 | schematic | met |
-| vce_quiescent | <= 1.5 V | 0.6846 | 0.6265 to 0.7284 | schematic | met |
+| vce_powerup | <= 1.5 V | 0.7901 | 0.7289 to 0.836 | schematic | met |
+| vce_ramp_fast | <= 1.5 V | 0.6786 | 0.6221 to 0.7226 | schematic | met |
+| vce_ramp_slow | <= 1.5 V | 0.6811 | 0.6221 to 0.7252 | schematic | met |
+| vce_threshold | <= 1.5 V | 0.5822 | 0.5263 to 0.6242 | schematic | met |
+| vce_quiescent | <= 1.5 V | 0.6848 | 0.6266 to 0.7286 | schematic | met |
 | vce_limiter_loop | <= 1.5 V | 0.7858 | 0.7206 to 0.8322 | schematic | met |
-| vce_noise | <= 1.5 V | 0.4344 | 0.3599 to 0.4917 | schematic | met |
+| vce_noise | <= 1.5 V | 0.444 | 0.3737 to 0.4977 | schematic | met |
 | hv_rf_0dbm | <= 3.3 V | 2.927 | 2.908 to 2.935 | schematic | met |
 | hv_rf_10dbm | <= 3.3 V | none | none | none | pending: fails: as the rail rises at +10 dBm, node sl of the hysteresis stage falls several volts below VSS, so XMSL carries well over 3.3 V at every corner; the post prints no stress figure while the run has not settled |
-| hv_powerup | <= 3.3 V | 2.917 | 2.917 to 3.072 | schematic | met |
-| hv_ramp_fast | <= 3.3 V | 2.486 | 2.483 to 2.488 | schematic | met |
-| hv_ramp_slow | <= 3.3 V | 2.486 | 2.483 to 2.488 | schematic | met |
-| hv_threshold | <= 3.3 V | 2.118 | 2.11 to 2.126 | schematic | met |
-| hv_quiescent | <= 3.3 V | 2.5 | 2.5 to 2.5 | schematic | met |
+| hv_powerup | <= 3.3 V | 2.918 | 2.918 to 3.054 | schematic | met |
+| hv_ramp_fast | <= 3.3 V | 2.486 | 2.482 to 2.487 | schematic | met |
+| hv_ramp_slow | <= 3.3 V | 2.485 | 2.482 to 2.487 | schematic | met |
+| hv_threshold | <= 3.3 V | 2.109 | 2.099 to 2.119 | schematic | met |
+| hv_quiescent | <= 3.3 V | 2.5 | 2.5 | schematic | met |
 | hv_limiter_loop | <= 3.3 V | 2.899 | 2.875 to 2.909 | schematic | met |
-| hv_noise | <= 3.3 V | 2.004 | 1.996 to 2.01 | schematic | met |
+| hv_noise | <= 3.3 V | 1.996 | 1.985 to 2.005 | schematic | met |
 | hv_halfwave | <= 3.3 V | 1.226 | 1.159 to 1.277 | schematic | met |
 | fullwave_gain | >= 1.5 | 1.078 | 0.9971 to 1.182 | schematic | stretch, missed |
-| threshold_noise | <= 2 mV | 0.4247 | 0.3909 to 0.4588 | schematic | stretch, met |
+| threshold_noise | <= 2 mV | 0.3204 | 0.299 to 0.3377 | schematic | stretch, met |
 | diode_leak (project) | <= 0.01 | 1.094e-08 | 1.094e-08 to 1.044e-06 | configured | met |
 | limiter_pm_cext (project) | >= 45 deg | 56.69 to 72.78 | 56.69 to 89.25 | schematic | met |
-| brokaw_trip (project) | >= 1.025 V, <= 1.055 V | 1.043 | 1.039 to 1.046 | schematic | met |
-| clamp_released (project) | >= 2.75 V, <= 3.05 V | 2.902 to 2.922 | 2.856 to 2.934 | schematic | met |
+| brokaw_trip (project) | >= 1.025 V, <= 1.055 V | 1.036 | 1.031 to 1.041 | schematic | met |
+| clamp_released (project) | >= 2.75 V, <= 3.05 V | 2.903 to 2.924 | 2.799 to 2.935 | schematic | met |
 | clamp_reset (project) | >= 2.75 V, <= 3.05 V | 2.786 to 2.804 | 2.763 to 2.818 | schematic | met |
-| notch_rail_peak (project) | <= 3.3 V | 2.988 | 2.988 | schematic | met |
-| notch_rail_min (project) | >= 2.08 V | 2.541 | 2.541 | schematic | met |
-| notch_nrst (project) | >= 0.9 | 0.9705 | 0.9705 | schematic | met |
-| vce_notch (project) | <= 1.5 V | 0.8059 | 0.8059 | schematic | met |
+| notch_rail_peak (project) | <= 3.3 V | 2.984 | 2.984 | schematic | met |
+| notch_rail_min (project) | >= 2.08 V | 2.529 | 2.529 | schematic | met |
+| notch_nrst (project) | >= 0.9 | 0.9704 | 0.9704 | schematic | met |
+| vce_notch (project) | <= 1.5 V | 0.8062 | 0.8062 | schematic | met |
 | hv_notch (project) | <= 3.3 V | 3.034 | 3.034 | schematic | met |
-| vce_clamp (project) | <= 1.5 V | 0.7891 to 0.7926 | 0.716 to 0.8374 | schematic | met |
-| hv_clamp (project) | <= 3.3 V | 2.917 to 2.924 | 2.856 to 2.938 | schematic | met |
-| vce_brokaw_trip (project) | <= 1.5 V | 0.4955 | 0.4222 to 0.5507 | schematic | met |
+| vce_clamp (project) | <= 1.5 V | 0.7897 to 0.7933 | 0.7019 to 0.8383 | schematic | met |
+| hv_clamp (project) | <= 3.3 V | 2.916 to 2.926 | 2.799 to 2.941 | schematic | met |
+| vce_brokaw_trip (project) | <= 1.5 V | 0.5071 | 0.4408 to 0.558 | schematic | met |
 | hv_brokaw_trip (project) | <= 3.3 V | 2 | 2 to 2.001 | schematic | met |
 | hv_stage (project) | <= 3.3 V | 1.5 | 1.5 | configured | met |
 | limiter_peak_10dbm (project) | <= 3.3 V | 3.039 | 3.032 to 3.04 | schematic | met |
-| limiter_settle_10dbm (project) | <= 2 us | 1.201 | 0.7748 to 1.319 | schematic | met |
-| limiter_peak_start (project) | <= 3.3 V | 2.968 | 2.928 to 3.269 | schematic | met |
-| limiter_settle_start (project) | <= 2 us | 1.451 | 1.451 to 3.638 | schematic | pending: +10 dBm from a discharged rail on the Norton equivalent settles within 20 mV in 1.45 us at tt but 3.64 us at ss_cold and 2.16 us at ff_hot (bench norton in CI's run of commit f6caeb2; peaks 2.93 to 3.27 V): the start-up hold lets go when the comparator is biased, at a rail about 1 V apart between the corners, and the integrator then needs about 1.7 us a time constant, which the phase margin at 10 uA with 1 nF outside does not let shrink. Three release schemes are recorded in the design notes |
-| limiter_peak_step_up (project) | <= 3.3 V | 2.988 | 2.988 to 2.995 | schematic | met |
-| limiter_settle_step_up (project) | <= 2 us | 1.11 | 0.7263 to 1.31 | schematic | met |
-| limiter_settle_step_down (project) | <= 2 us | 1.13 | 0.7297 to 1.29 | schematic | met |
+| limiter_settle_10dbm (project) | <= 2 us | 1.193 | 0.7748 to 1.291 | schematic | met |
+| limiter_peak_start (project) | <= 3.3 V | 2.967 | 2.928 to 3.272 | schematic | met |
+| limiter_settle_start (project) | <= 2 us | 1.479 | 1.479 to 3.616 | schematic | pending: +10 dBm from a discharged rail on the Norton equivalent settles within 20 mV in 1.45 us at tt but 3.64 us at ss_cold and 2.16 us at ff_hot (bench norton in CI's run of commit f6caeb2; peaks 2.93 to 3.27 V): the start-up hold lets go when the comparator is biased, at a rail about 1 V apart between the corners, and the integrator then needs about 1.7 us a time constant, which the phase margin at 10 uA with 1 nF outside does not let shrink. Three release schemes are recorded in the design notes |
+| limiter_peak_step_up (project) | <= 3.3 V | 2.99 | 2.99 to 2.997 | schematic | met |
+| limiter_settle_step_up (project) | <= 2 us | 1.109 | 0.7262 to 1.31 | schematic | met |
+| limiter_settle_step_down (project) | <= 2 us | 1.13 | 0.7296 to 1.29 | schematic | met |
 | release_weak_feed (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
-| vce_weak_feed (project) | <= 1.5 V | 0.6683 | 0.5516 to 0.746 | schematic | met |
-| hv_weak_feed (project) | <= 3.3 V | 2.435 | 2.198 to 2.57 | schematic | met |
+| vce_weak_feed (project) | <= 1.5 V | 0.6512 | 0.5342 to 0.7306 | schematic | met |
+| hv_weak_feed (project) | <= 3.3 V | 2.367 | 2.126 to 2.508 | schematic | met |
 | assert_feed_stop (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
 | reset_low_feed_stop (project) | <= 0.1 | 0 | 0 | schematic | met |
-| vce_fall_feed (project) | <= 1.5 V | 0.7887 | 0.7277 to 0.8349 | schematic | met |
-| hv_fall_feed (project) | <= 3.3 V | 2.913 | 2.909 to 2.919 | schematic | met |
+| vce_fall_feed (project) | <= 1.5 V | 0.7894 | 0.7281 to 0.8356 | schematic | met |
+| hv_fall_feed (project) | <= 3.3 V | 2.915 | 2.91 to 2.921 | schematic | met |
 | assert_fall_ramp (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
 | reset_low_fall_ramp (project) | <= 0.1 | 0 | 0 | schematic | met |
-| vce_fall_ramp (project) | <= 1.5 V | 0.6814 | 0.6223 to 0.7329 | schematic | met |
-| hv_fall_ramp (project) | <= 3.3 V | 2.488 | 2.485 to 2.489 | schematic | met |
+| vce_fall_ramp (project) | <= 1.5 V | 0.6813 | 0.6222 to 0.7376 | schematic | met |
+| hv_fall_ramp (project) | <= 3.3 V | 2.487 | 2.484 to 2.488 | schematic | met |
 | assert_fall_fast (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
 | reset_low_fall_fast (project) | <= 0.1 | 0 | 0 | schematic | met |
-| vce_fall_fast (project) | <= 1.5 V | 0.7033 | 0.6224 to 0.8699 | schematic | met |
-| hv_fall_fast (project) | <= 3.3 V | 2.495 | 2.494 to 2.495 | schematic | met |
+| vce_fall_fast (project) | <= 1.5 V | 0.7099 | 0.6223 to 0.8668 | schematic | met |
+| hv_fall_fast (project) | <= 3.3 V | 2.494 | 2.493 to 2.494 | schematic | met |
 | release_repower (project) | >= 1, <= 1 | 1 | 1 | schematic | met |
 | reset_low_repower (project) | <= 0.1 | 0 | 0 | schematic | met |
-| vce_repower (project) | <= 1.5 V | 0.673 | 0.6206 to 0.8211 | schematic | met |
-| hv_repower (project) | <= 3.3 V | 2.486 | 2.483 to 2.488 | schematic | met |
+| vce_repower (project) | <= 1.5 V | 0.6725 | 0.6202 to 0.8195 | schematic | met |
+| hv_repower (project) | <= 3.3 V | 2.485 | 2.482 to 2.487 | schematic | met |
+| threshold_fall_hot (project) | >= 1.92 V, <= 2.08 V | 1.96 to 2.035 | 1.96 to 2.053 | schematic | met |
 <!-- RESULTS end -->
 
 ## Set-up
@@ -252,40 +253,43 @@ between each pair of nets into one (2,551 capacitors in the Brokaw between
 
 ## CPU time
 
-CI took 1423 s of wall time on 8 cores in its run of commit f6caeb2 on a clean
-clone with an empty HOME (SIGNOFF PASS for core, SIGNOFF OPEN for mahpor),
-and its benches took 8,329 CPU-seconds of ngspice analysis, inside the 11,000
-of the budget. The table gives ngspice's analysis time from that run, one
-thread a run, with up to eight runs sharing the machine. The carrier benches
-are still over their ceilings a run (powerup, rf_10dbm, notch and rf_0dbm),
-and a threshold run takes about 9 s against 5 s, listed as ci_time. The
-norton runs printed no analysis time in that run; the bench prints it since
-commit 434f258, and a scratch run at tt took 17 s.
+CI took 3666 s of wall time on 8 cores in its run of commit 293f0cf on a clean
+clone with an empty HOME (SIGNOFF PASS for core, SIGNOFF OPEN for mahpor), and
+its benches took 23,375 CPU-seconds of ngspice analysis, over the 11,000 of the
+budget. The table gives ngspice's analysis time from that run, one thread a
+run, with up to eight runs sharing the machine. The threshold's tt and ss_cold
+columns hold the 80 runs of threshold_fall_hot at 105 C. The machine of that
+run was slower than the one of the earlier run of commit f6caeb2 (8,329
+CPU-seconds): rf_0dbm, whose circuit did not change, took 2.2 to 2.3 times as
+long. On the same machine a nominal threshold run at tt took 27 s with the
+current Brokaw against 20 s with the one of commit 95d33f4, and a fall_fast
+run 14 s against 19 s. Scaled by rf_0dbm's factor, the run would have taken
+about 10,500 CPU-seconds on the earlier machine, of which the threshold's 203
+runs are about 2,100 (1,088 for 123 runs before). The carrier benches stay
+over their ceilings a run, listed as ci_time.
 
 <!-- CPU start -->
 | Bench | tt: runs, CPU (s) | ss_cold: runs, CPU (s) | ff_hot: runs, CPU (s) | All corners (s) |
 |---|---|---|---|---|
-| brokaw_trip | 1, 2 | 1, 2 | 1, 1 | 5 |
-| clamp | 2, 23 | 2, 27 | 2, 22 | 73 |
-| fall_fast | 1, 7 | 1, 7 | 1, 7 | 21 |
-| fall_feed | 1, 8 | 1, 9 | 1, 7 | 24 |
-| fall_ramp | 1, 8 | 1, 8 | 1, 7 | 22 |
-| halfwave | 1, 13 | 1, 14 | 1, 12 | 39 |
-| limiter_loop | 5, 2 | 5, 3 | 5, 2 | 8 |
-| noise | 1, 0 | 1, 1 | 1, 0 | 1 |
-| norton | 1, 0 | 1, 0 | 1, 0 | 0 |
-| notch | 1, 439 | none | none | 439 |
-| powerup | 1, 1335 | 1, 1381 | 1, 1127 | 3843 |
-| quiescent | 1, 3 | 1, 3 | 1, 3 | 8 |
-| ramp_fast | 1, 3 | 1, 4 | 1, 3 | 10 |
-| ramp_slow | 1, 3 | 1, 4 | 1, 3 | 10 |
-| repower | 1, 13 | 1, 12 | 1, 10 | 35 |
-| rf_0dbm | 1, 265 | 1, 249 | 1, 239 | 753 |
-| rf_10dbm | 1, 647 | 1, 608 | 1, 676 | 1931 |
+| brokaw_trip | 1, 5 | 1, 6 | 1, 5 | 16 |
+| clamp | 2, 62 | 2, 69 | 2, 60 | 192 |
+| fall_fast | 1, 22 | 1, 23 | 1, 21 | 66 |
+| fall_feed | 1, 25 | 1, 25 | 1, 22 | 72 |
+| fall_ramp | 1, 19 | 1, 25 | 1, 21 | 65 |
+| halfwave | 1, 38 | 1, 36 | 1, 33 | 107 |
+| limiter_loop | 5, 7 | 5, 9 | 5, 6 | 22 |
+| noise | 1, 1 | 1, 1 | 1, 2 | 4 |
+| norton | 1, 40 | 1, 44 | 1, 44 | 128 |
+| notch | 1, 1212 | none | none | 1212 |
+| powerup | 1, 3416 | 1, 3563 | 1, 3096 | 10076 |
+| quiescent | 1, 8 | 1, 9 | 1, 8 | 25 |
+| ramp_fast | 1, 9 | 1, 9 | 1, 7 | 25 |
+| ramp_slow | 1, 12 | 1, 10 | 1, 10 | 33 |
+| repower | 1, 34 | 1, 36 | 1, 31 | 101 |
+| rf_0dbm | 1, 579 | 1, 545 | 1, 557 | 1680 |
+| rf_10dbm | 1, 1616 | 1, 1465 | 1, 1646 | 4728 |
 | stage | 1, 0 | 1, 0 | 1, 0 | 0 |
-| threshold | 41, 367 | 41, 413 | 41, 309 | 1088 |
-| weak_feed | 1, 5 | 1, 6 | 1, 6 | 18 |
-| all benches | | | | 8329 |
-
-Runs that printed no analysis time: 21 (ff_hot/discharged, ff_hot/from_270, ff_hot/hold_0dbm_2.7, ff_hot/hold_0dbm_3.3, ff_hot/hold_10dbm_2.7, ff_hot/hold_10dbm_3.3, ff_hot/steps, ss_cold/discharged).
+| threshold | 81, 1858 | 81, 2025 | 41, 905 | 4787 |
+| weak_feed | 1, 14 | 1, 16 | 1, 8 | 38 |
+| all benches | | | | 23375 |
 <!-- CPU end -->
