@@ -605,21 +605,23 @@ Crossing runs
    corners. Every other row of those benches was met there.
 
 Falling threshold at 105 C
-   Seen: at ss and 105 C (the ss_cold corner at 105 C) the 40-run set of
-   the threshold bench gave mean plus 3 sigma of 2.079 V, and 2.096 and
-   2.081 V with two other seeds (sigma 17 to 21 mV, nominal 2.027 V), against
-   the 2.08 V limit. A DC sweep of divider, core and gain stage (a scratch
-   deck, 40 samples, mismatch left on in one group of devices at a time)
-   put the sigma at ss and 105 C at 15.4 mV from the npn Is draws, 5.8 mV
-   from the gain stage's NMOS mirror, 5.5 mV from its PMOS mirrors, 4.1 mV
-   from the slew assist's mirror, 3.3 mV from the second stage and 2.8 mV
-   from the resistors. Cause: the PTAT gain G = (V_B - Vbe) / (Vt ln 8),
-   about 9.3, multiplies every Is draw, and those draws scale with absolute
-   temperature. The assist's resting current rises to 17 to 32 nA at 105 C,
-   so its mirror error reads as a collector current error. The mean sits
-   25 mV above ff's at 105 C, mostly from the wcs HBT card's Is.
-   More npn instances would cost CPU: 32 more Q1 units made a carrier run
-   23% slower, which the budget does not hold.
+   Seen: at ss and 105 C (the ss_cold corner at 105 C) the 40-run set of the
+   threshold bench (extracted core, commit 95d33f4) gave mean plus 3 sigma
+   of 2.079 V, and 2.096 and 2.081 V with two other seeds (sigma 17 to 21
+   mV, nominal 2.027 V), against the 2.08 V limit. A DC sweep of divider,
+   core and gain stage (a scratch deck with the extracted divider and the
+   schematic core and gain stage, 40 samples, mismatch left on in one group
+   of devices at a time) put the sigma at ss and 105 C at 15.4 mV from the
+   npn Is draws, 5.8 mV from the gain stage's NMOS mirror, 5.5 mV from its
+   PMOS mirrors, 4.1 mV from the slew assist's mirror, 3.3 mV from the
+   second stage and 2.8 mV from the resistors. Cause: the PTAT gain G = (V_B
+   - Vbe) / (Vt ln 8), about 9.3, multiplies every Is draw, and those draws
+   scale with absolute temperature. The assist's resting current rises to 17
+   to 32 nA at 105 C, so its mirror error reads as a collector current
+   error. The mean sits 25 mV above ff's at 105 C, mostly from the wcs HBT
+   card's Is. More npn instances would cost CPU: 32 more Q1 units made 0.6
+   us of rf_10dbm at tt 23% slower (scratch deck, extracted core), which the
+   budget does not hold.
 
    Fix: Q1 runs at twice Q2's collector current, with side A built as two
    copies of side B (two load strings, a cascode twice as wide, XMNS1 twice
@@ -629,20 +631,23 @@ Falling threshold at 105 C
    the gain stage's NMOS mirror runs in strong inversion (1 by 12 um) and
    its PMOS mirrors at 2 by 3 um. XCC1 went from 23 to 35 um, since side A
    reads c1's displacement current on half the load. The threshold bench
-   (extracted core, at the commit that adds this note) gave mean minus and plus 3 sigma
-   of 1.967 to 2.028 V (tt), 1.980 to 2.032 V (ss_cold), 1.950 to 2.024 V
-   (ff_hot), 1.960 to 2.035 V (tt at 105 C) and 1.978 to 2.053 V (ss at
-   105 C), sigma 8.7 to 12.4 mV. Another seed gave 2.058 V at ss and 105 C
-   and 1.946 V at ff_hot. The DC sweep now gives 11.2 mV from the npn draws,
-   4.6 mV from the PMOS mirrors, 3.0 mV from the second stage, 1.9 mV from
-   the NMOS mirror, 1.1 mV from the assist and 2.2 mV from the resistors.
-   iq rose from 3.93 to 4.76 uA (tt).
+   (extracted core, CI's run of commit 293f0cf) gave mean minus and plus 3
+   sigma of 1.967 to 2.028 V (tt), 1.980 to 2.032 V (ss_cold), 1.950 to
+   2.024 V (ff_hot), 1.960 to 2.035 V (tt at 105 C) and 1.978 to 2.053 V (ss
+   at 105 C), sigma 8.7 to 12.4 mV. Another seed gave 2.058 V at ss and 105
+   C and 1.946 V at ff_hot (signoff sim with --seed 1). The DC sweep now
+   gives 11.2 mV from the npn draws, 4.6 mV from the PMOS mirrors, 3.0 mV
+   from the second stage, 1.9 mV from the NMOS mirror, 1.1 mV from the
+   assist and 2.2 mV from the resistors. iq rose from 3.93 to 4.76 uA (tt,
+   schematic, CI's runs of commits f6caeb2 and 293f0cf).
 
-   Tried on the way: PMOS mirrors of 1 by 6 um made the 1 V/us fall at
-   ss_cold assert 0.13 us later (1.0 us after the crossing), because their
-   larger Vsg took the second stage's headroom at 1.5 V. With the former
-   4 by 1.5 um PMOS mirrors the weak feed released three times at ss_cold
-   with XCC1 from 33 to 35 um. XCC1 at 32 um let the feed stop and the
-   0.25 V/us fall assert late at every corner (with the 1 by 6 um
+   Tried on the way (fall_fast, weak_feed, fall_feed and fall_ramp in
+   signoff sim, extracted core): PMOS mirrors of 1 by 6 um made the 1 V/us
+   fall at ss_cold assert 0.13 us later (1.0 us after the crossing), because
+   their larger Vsg took the second stage's headroom at 1.5 V. With the
+   former 4 by 1.5 um PMOS mirrors the weak feed released three times at
+   ss_cold with XCC1 from 33 to 35 um. XCC1 at 32 um let the feed stop and
+   the 0.25 V/us fall assert late at every corner (with the 1 by 6 um
    mirrors). With the new core the 1 V/us fall at ss_cold asserts 0.87 us
-   after the rail passes 1.92 V, against 0.64 us before.
+   after the rail passes 1.92 V (extracted core, signoff sim of fall_fast),
+   against 0.64 us at commit b5779a5.

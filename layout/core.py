@@ -462,19 +462,13 @@ def brokaw():
         start = len(bars)
         mirrored(nets, list(left), list(right))
         bars[start:] = [(c, load, a, b) for c, _, a, b in bars[start:]]
-    for (low, high), column in zip(r2[:8], range(69, 77)):
-        bars.append((column, r_unit, low, high))
-    for (low, high), column in zip(r1, range(77, 85)):
-        bars.append((column, r_unit, low, high))
-    for (low, high), column in zip(r2[8:], range(85, 94)):
-        bars.append((column, r_unit, low, high))
-    for (low, high), column in zip(chain("rb", "nbias", "VSS", 8), range(165, 173)):
-        bars.append((column, bias, low, high))
-    for (low, high), column in zip(chain("rh", "VRAIL", "held", 8), range(174, 182)):
-        bars.append((column, hold, low, high))
+    for nets, columns, bar in ((r2[:8], range(69, 77), r_unit), (r1, range(77, 85), r_unit),
+                               (r2[8:], range(85, 94), r_unit), (chain("rb", "nbias", "VSS", 8), range(165, 173), bias),
+                               (chain("rh", "VRAIL", "held", 8), range(174, 182), hold)):
+        bars.extend((column, bar, low, high) for (low, high), column in zip(nets, columns))
     resistor_nets = ["VRAIL", "VSS", "la", "lb", "e1", "e2", "nbias", "held"]
     tallest = max(heads(bar)[1][1] for bar in (r_unit, load, bias, hold))
-    lower = Channel(cell, tallest + 1.27, resistor_nets)
+    lower = Channel(cell, tallest + 1.27, resistor_nets)  # 1.27 um above the tallest bar's head
     resistor_row(cell, bars, lower, set(resistor_nets))
     channels.append(lower)
 

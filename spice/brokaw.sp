@@ -91,7 +91,7 @@ XRLB VRAIL lb VSS rppd w=0.5u l=2300u ; 46 bars make 1.2 Mohm, 0.5 V at the trip
 * Q2 has 224 more units of collector junction than Q1, and side A reads its displacement
 * current on half the load. This capacitor gives c1 more than twice c2's charge, so a
 * moving rail reads low.
-XCC1 c1 VSS cap_cmim w=35u l=35u ; 1.85 pF: at 32 um the feed stop and the 0.25 V/us fall asserted late, and a larger one delays the 1 V/us fall (ss_cold)
+XCC1 c1 VSS cap_cmim w=35u l=35u ; 1.85 pF: at 32 um (with 1 by 6 um gain-stage mirrors) the feed stop and the 0.25 V/us fall asserted late
 
 * REFERENCE BIAS
 XMPB1 pb pb VRAIL VRAIL sg13_hv_pmos w=2u l=4u ; long for output resistance

@@ -5,8 +5,8 @@ XMPDP OUTP OUTP VRAIL VRAIL sg13_hv_pmos w=2u l=3u ; moderate inversion: at 1 by
 XMPDN OUTN OUTN VRAIL VRAIL sg13_hv_pmos w=2u l=3u
 
 * GAIN STAGE
-* The mirrors are short enough that y reaches the trigger within about 0.3 us of the
-* comparator's crossing on a rail falling at 0.25 V/us. At 4 um and four fingers it took 0.9 us.
+* The mirrors are kept short, because y must reach the trigger soon after the comparator's
+* crossing. On a rail falling at 0.25 V/us, 4 um mirrors of four fingers took 0.9 us.
 * A comparator that wakes with both currents large lands in reset, because the release
 * side pulls y down through two mirrors.
 * At balance the pair below draws twice the second stage's half current, and more than
